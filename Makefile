@@ -1,0 +1,55 @@
+# Harvester build
+
+BUILD := build
+XSCHEM := xschem
+XSCHEMRC := xschem/xschemrc
+CELLS := rectifier_core lmatch
+PYTHON := python3
+SIGNOFF := signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all main netlist $(CELLS:%=netlist-%) test unit signoff reference clean
+
+all: main
+
+netlist: $(CELLS:%=netlist-%)
+
+# Netlist one leaf schematic
+$(CELLS:%=netlist-%): netlist-%: xschem/%.sch xschem/%.sym
+	@mkdir -p $(BUILD) "$(HOME)/.xschem"
+	@rm -f $(BUILD)/$*.spice
+	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(BUILD) -N $*.spice $<
+	@test -s $(BUILD)/$*.spice || { echo "$(BUILD)/$*.spice is missing or empty" >&2; exit 1; }
+	@if grep "IS MISSING" $(BUILD)/$*.spice >&2; then echo "$(BUILD)/$*.spice lacks a symbol" >&2; exit 1; fi
+
+# Run the whole harvester at tt, 0 dBm, 1.2 V
+main: netlist
+	@rm -rf $(BUILD)/main
+	$(SIGNOFF) sim signoff/harvester.toml pce --corner tt --at pin_dbm=0 --at vdd=1.2 --samples 0 --out $(BUILD)/main > $(BUILD)/main.log 2>&1 || { cat $(BUILD)/main.log; exit 1; }
+	@$(PYTHON) -c 'import re, sys; line = next(l for l in open(sys.argv[1]) if l.startswith("pce tt")); figures = dict(re.findall(r"(\w+)=([-\w.+]+)", line)); print("harvester, schematic, tt, 0 dBm, 1.2 V cell: PCE %s %%, S11 %s dB, cell current %s uA" % (figures["pce_pct"], figures["s11_db"], figures["icell_ua"]))' $(BUILD)/main.log
+
+# Run the unit tests, then signoff on every configuration
+test: unit signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+unit: netlist
+	$(PYTHON) tests/check_netlist.py
+	$(PYTHON) tests/run_tests.py
+
+signoff: netlist
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# Run the long reference without the gate hold (outside CI)
+reference: netlist
+	@rm -rf $(BUILD)/reference && mkdir -p $(BUILD)/reference
+	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $(BUILD)/reference/.spiceinit
+	cd bench && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/reference ngspice -b reference.sp > $(CURDIR)/$(BUILD)/reference/reference.log 2>&1
+	@grep -E '^(pce_pct|icell_ua|s11_db|gate_._offset_mv|drift_pct) =|not settled' $(BUILD)/reference/reference.log
+
+clean:
+	rm -rf $(BUILD)

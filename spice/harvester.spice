@@ -1,0 +1,10 @@
+* 915 MHz harvester, top level
+.subckt harvester port vbat vbias vss
+xmatch port rf vss lmatch
+* gate drive coil on the board, between the rf and grf pads
+xl2 rf grf coil l=16n
+* pad loads, analog pads without ESD diodes (rf and grf swing below vss)
+cpadrf rf vss 0.2p
+cpadgrf grf vss 0.2p
+xcore rf grf gate_p gate_n mid vbat vbias vss rectifier_core
+.ends harvester

@@ -1,0 +1,22 @@
+* S11 of a 150 ohm port load
+* expect: s11_db = -6.0206 +- 0.005
+* expect: pce_pct = 0 +- 1e-6
+* expect: drift_pct = 0 +- 1e-3
+.param pin_dbm=0 vdd=1.2
+
+.subckt load port vbat vbias vss
+rport port vss 150
+rmid mid vss 1k
+.ends load
+
+.control
+set duts = ( dut )
+set cycles = 300
+.endc
+.include ../../bench/measure.inc
+
+xdut port_dut vbat_dut bias_dut 0 load
+xrf_dut port_dut rf_source dbm={pin_dbm}
+vcell_dut vbat_dut 0 {vdd}
+vbias_dut vbat_dut bias_dut 0
+.end

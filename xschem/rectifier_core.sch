@@ -1,0 +1,230 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Rectifier core} -760 -1020 0 0 0.5 0.5 {}
+T {Ports} -760 -900 0 0 0.3 0.3 {}
+T {Rectifier devices} -280 -900 0 0 0.3 0.3 {}
+T {CR: 3 pF, large against
+the roughly 0.3 pF at mid,
+so mid follows rf.} -280 -690 0 0 0.2 0.2 {}
+T {M1: L 1 um, above the
+specification's least 0.35 um.
+Its 3 pF of gate tunes the
+L2 branch to the gate swing
+that the PMOS needs.
+W 360 um in 36 fingers.} 0 -690 0 0 0.2 0.2 {}
+T {M2: L 0.25 um, longer than
+the least 0.15 um, halves the
+RF-off stack leakage at ff_hot.
+W 60 um in 6 fingers: the NMOS
+needs a fifth of the PMOS
+width for the same drop.} 300 -690 0 0 0.2 0.2 {}
+T {Gate DC blocks} 620 -900 0 0 0.3 0.3 {}
+T {CBP, CBN: 1 pF each, two to
+three times the gate
+capacitance. Most of the grf
+swing reaches the gate.} 620 -690 0 0 0.2 0.2 {}
+T {Well junctions} -280 -460 0 0 0.3 0.3 {}
+T {M1 n-well (mid)
+over the substrate} -280 -270 0 0 0.2 0.2 {}
+T {M2 p-well (mid) over
+its deep n-well (vbat)} 20 -270 0 0 0.2 0.2 {}
+T {Deep n-well (vbat)
+over the substrate} 320 -270 0 0 0.2 0.2 {}
+T {Areas in um2, estimated from the device footprints until the core is drawn. The kit's parasitic well diode cards (level 3) stop the transient with a time step too small once forward biased, so plain junction cards with the kit's area terms stand in (below).} -280 -210 0 0 0.2 0.2 {}
+T {Bias divider} 760 -460 0 0 0.3 0.3 {}
+T {RA, RB, RC: about 12 Mohm in all
+for a bias current near 120 nA
+at 1.5 V. Both taps near a quarter
+of vbias, 1.5% apart. The low
+level helps the PMOS, the weaker
+device. A wider separation turns
+on the RF-off stack at ff_hot,
+because both bodies sit at mid.} 760 -260 0 0 0.2 0.2 {}
+T {Gate feed resistors} -280 -60 0 0 0.3 0.3 {}
+T {RGN, RGP: 2 Mohm each, so the RF at a gate never reaches the divider
+taps. Only one resistor end sits on each gate, halving the RF loss of
+the bias path. Each feed is 2000 um in all, 1800 um in RGN or RGP
+and 200 um in the sections.} -280 280 0 0 0.2 0.2 {}
+T {The 200 um at the gate end is split into 20 sections of 10 um, section 0
+on the gate, because poly on an RF-swinging gate is a distributed RC
+line that dissipates RF power. One lumped resistor would hide that loss.} -280 370 0 0 0.2 0.2 {}
+T {Estimated wire loads} 760 -60 0 0 0.3 0.3 {}
+T {Removed once the core is
+drawn and extracted.} 760 140 0 0 0.2 0.2 {}
+N 80 -790 80 -760 {lab=mid}
+N 380 -760 380 -730 {lab=mid}
+C {devices/ipin.sym} -640 -820 0 0 {name=p1 lab=rf}
+C {devices/ipin.sym} -640 -780 0 0 {name=p2 lab=grf}
+C {devices/iopin.sym} -700 -740 0 0 {name=p3 lab=gate_p}
+C {devices/iopin.sym} -700 -700 0 0 {name=p4 lab=gate_n}
+C {devices/iopin.sym} -700 -660 0 0 {name=p5 lab=mid}
+C {devices/iopin.sym} -700 -620 0 0 {name=p6 lab=vbat}
+C {devices/ipin.sym} -640 -580 0 0 {name=p7 lab=vbias}
+C {devices/iopin.sym} -700 -540 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -760 0 0 {name=CR
+model=cap_mim_m3_1
+W=39
+L=39
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -200 -790 0 0 {name=l1 sig_type=std_logic lab=rf}
+C {devices/lab_pin.sym} -200 -730 0 0 {name=l2 sig_type=std_logic lab=mid}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -760 0 0 {name=M1
+W=360
+L=1
+nf=36
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 -730 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 40 -760 0 0 {name=l4 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 80 -790 0 1 {name=l5 sig_type=std_logic lab=mid}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -760 0 0 {name=M2
+W=60
+L=0.25
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 -790 0 1 {name=l6 sig_type=std_logic lab=vbat}
+C {devices/lab_pin.sym} 340 -760 0 0 {name=l7 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 380 -730 0 1 {name=l8 sig_type=std_logic lab=mid}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -760 0 0 {name=CBP
+model=cap_mim_m3_1
+W=22
+L=22
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 700 -790 0 0 {name=l9 sig_type=std_logic lab=grf}
+C {devices/lab_pin.sym} 700 -730 0 0 {name=l10 sig_type=std_logic lab=gate_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -760 0 0 {name=CBN
+model=cap_mim_m3_1
+W=22
+L=22
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 -790 0 0 {name=l11 sig_type=std_logic lab=grf}
+C {devices/lab_pin.sym} 900 -730 0 0 {name=l12 sig_type=std_logic lab=gate_n}
+C {devices/diode.sym} -160 -340 0 0 {name=DNW
+model=jnwell
+area=460
+}
+C {devices/lab_pin.sym} -160 -370 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -160 -310 0 1 {name=l14 sig_type=std_logic lab=mid}
+C {devices/diode.sym} 140 -340 0 0 {name=DPW
+model=jpwell
+area=130
+}
+C {devices/lab_pin.sym} 140 -370 0 1 {name=l15 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 140 -310 0 1 {name=l16 sig_type=std_logic lab=vbat}
+C {devices/diode.sym} 440 -340 0 0 {name=DDN
+model=jdnwell
+area=300
+}
+C {devices/lab_pin.sym} 440 -370 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 -310 0 1 {name=l18 sig_type=std_logic lab=vbat}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 -340 0 0 {name=RA
+L=9650
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 840 -370 0 0 {name=l19 sig_type=std_logic lab=vbias}
+C {devices/lab_pin.sym} 840 -310 0 0 {name=l20 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 820 -340 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -340 0 0 {name=RB
+L=200
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 1040 -370 0 0 {name=l22 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 1040 -310 0 0 {name=l23 sig_type=std_logic lab=tapp}
+C {devices/lab_pin.sym} 1020 -340 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 -340 0 0 {name=RC
+L=3150
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 1240 -370 0 0 {name=l25 sig_type=std_logic lab=tapp}
+C {devices/lab_pin.sym} 1240 -310 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -340 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -160 60 0 0 {name=RGN
+L=1800
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} -160 30 0 0 {name=l28 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} -160 90 0 0 {name=l29 sig_type=std_logic lab=feed_n[20]}
+C {devices/lab_pin.sym} -180 60 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -160 200 0 0 {name=RGN_GATE[19:0]
+L=10
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} -160 170 0 0 {name=l31 sig_type=std_logic lab=feed_n[20:1]}
+C {devices/lab_pin.sym} -160 230 0 0 {name=l32 sig_type=std_logic lab=feed_n[19:1],gate_n}
+C {devices/lab_pin.sym} -180 200 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 240 60 0 0 {name=RGP
+L=1800
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 240 30 0 0 {name=l34 sig_type=std_logic lab=tapp}
+C {devices/lab_pin.sym} 240 90 0 0 {name=l35 sig_type=std_logic lab=feed_p[20]}
+C {devices/lab_pin.sym} 220 60 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 240 200 0 0 {name=RGP_GATE[19:0]
+L=10
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 240 170 0 0 {name=l37 sig_type=std_logic lab=feed_p[20:1]}
+C {devices/lab_pin.sym} 240 230 0 0 {name=l38 sig_type=std_logic lab=feed_p[19:1],gate_p}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 840 60 0 0 {name=CWMID
+m=1
+value=20f
+}
+C {devices/lab_pin.sym} 840 30 0 0 {name=l40 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 840 90 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1040 60 0 0 {name=CWGN
+m=1
+value=10f
+}
+C {devices/lab_pin.sym} 1040 30 0 0 {name=l42 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 1040 90 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1240 60 0 0 {name=CWGP
+m=1
+value=10f
+}
+C {devices/lab_pin.sym} 1240 30 0 0 {name=l44 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 1240 90 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {devices/code_shown.sym} -280 -180 0 0 {name=JUNCTIONS only_toplevel=false value=".model jnwell d level=1 is=4.21e-18 cjo=9e-17 m=0.4509 vj=0.5348 n=1.0791
+.model jpwell d level=1 is=1.4693e-17 cjo=3.824e-16 m=0.33982 vj=0.58758 n=1.0791
+.model jdnwell d level=1 is=6.1049e-17 cjo=7.743e-17 m=0.49 vj=0.5348 n=1.0791"}
