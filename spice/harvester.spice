@@ -2,7 +2,7 @@
 .subckt harvester port vbat vbias vss
 xmatch port rf vss lmatch
 * gate drive coil on the board, between the rf and grf pads
-xl2 rf grf coil l=16n
+xl2 rf grf coil l=29n
 * pad loads, analog pads without ESD diodes (rf and grf swing below vss)
 cpadrf rf vss 0.2p
 cpadgrf grf vss 0.2p

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {L-match} -300 -300 0 0 0.5 0.5 {}
-T {L1: 34 nH board coil, for a match near
-400 ohm at 0 dBm. A larger L1 charges at
--8 dBm but costs the 0 dBm figure.
+T {L1: 38 nH board coil. A match near 400 ohm
+at 0 dBm that still lifts rf over the cell at
+-8 dBm. 42 nH charges more at -8 dBm and costs
+the 0 dBm match.
 C1: 2 x 2 um, a trim site only. The core's
 gate branch and the rf pad already exceed the
 shunt capacitance that the match needs.} -80 20 0 0 0.2 0.2 {}
@@ -19,7 +20,7 @@ C {devices/iopin.sym} -260 -180 0 0 {name=p1 lab=port}
 C {devices/iopin.sym} -260 -140 0 0 {name=p2 lab=rf}
 C {devices/iopin.sym} -260 -100 0 0 {name=p3 lab=vss}
 C {coil.sym} 0 -160 0 0 {name=L1
-l=34n
+l=38n
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -120 -160 0 0 {name=l1 sig_type=std_logic lab=port}

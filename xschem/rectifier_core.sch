@@ -10,12 +10,12 @@ T {Rectifier devices} -280 -900 0 0 0.3 0.3 {}
 T {CR: 3 pF, large against
 the roughly 0.3 pF at mid,
 so mid follows rf.} -280 -690 0 0 0.2 0.2 {}
-T {M1: L 1 um, above the
-specification's least 0.35 um.
-Its 3 pF of gate tunes the
-L2 branch to the gate swing
-that the PMOS needs.
-W 360 um in 36 fingers.} 0 -690 0 0 0.2 0.2 {}
+T {M1: L 0.35 um, the
+specification's least PMOS
+length. W 360 um in 36
+fingers of 10 um keeps mid
+within 0.4 V of vss at
+0 dBm. About 1.1 pF of gate.} 0 -690 0 0 0.2 0.2 {}
 T {M2: L 0.25 um, longer than
 the least 0.15 um, halves the
 RF-off stack leakage at ff_hot.
@@ -23,10 +23,10 @@ W 60 um in 6 fingers: the NMOS
 needs a fifth of the PMOS
 width for the same drop.} 300 -690 0 0 0.2 0.2 {}
 T {Gate DC blocks} 620 -900 0 0 0.3 0.3 {}
-T {CBP, CBN: 1 pF each, two to
-three times the gate
-capacitance. Most of the grf
-swing reaches the gate.} 620 -690 0 0 0.2 0.2 {}
+T {CBP, CBN: 1 pF each. With
+the gate capacitance they set
+the load that L2 carries
+below its resonance.} 620 -690 0 0 0.2 0.2 {}
 T {Well junctions} -280 -460 0 0 0.3 0.3 {}
 T {M1 n-well (mid)
 over the substrate} -280 -270 0 0 0.2 0.2 {}
@@ -34,16 +34,19 @@ T {M2 p-well (mid) over
 its deep n-well (vbat)} 20 -270 0 0 0.2 0.2 {}
 T {Deep n-well (vbat)
 over the substrate} 320 -270 0 0 0.2 0.2 {}
-T {Areas in um2, estimated from the device footprints until the core is drawn. The kit's parasitic well diode cards (level 3) stop the transient with a time step too small once forward biased, so plain junction cards with the kit's area terms stand in (below).} -280 -210 0 0 0.2 0.2 {}
+T {Areas in um2, estimated from the device footprints
+until the core is drawn. The kit's parasitic well diode
+cards stop the transient (time step too small) once
+forward biased, so plain junction cards with the kit's
+area terms stand in.} -280 -210 0 0 0.2 0.2 {}
 T {Bias divider} 760 -460 0 0 0.3 0.3 {}
 T {RA, RB, RC: about 12 Mohm in all
 for a bias current near 120 nA
-at 1.5 V. Both taps near a quarter
-of vbias, 1.5% apart. The low
-level helps the PMOS, the weaker
-device. A wider separation turns
-on the RF-off stack at ff_hot,
-because both bodies sit at mid.} 760 -260 0 0 0.2 0.2 {}
+at 1.5 V. Both taps near vbias/2,
+1.5% apart. A wider separation
+turns on the RF-off stack at
+ff_hot, because both bodies
+sit at mid.} 760 -260 0 0 0.2 0.2 {}
 T {Gate feed resistors} -280 -60 0 0 0.3 0.3 {}
 T {RGN, RGP: 2 Mohm each, so the RF at a gate never reaches the divider
 taps. Only one resistor end sits on each gate, halving the RF loss of
@@ -76,7 +79,7 @@ C {devices/lab_pin.sym} -200 -790 0 0 {name=l1 sig_type=std_logic lab=rf}
 C {devices/lab_pin.sym} -200 -730 0 0 {name=l2 sig_type=std_logic lab=mid}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -760 0 0 {name=M1
 W=360
-L=1
+L=0.35
 nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -145,7 +148,7 @@ area=300
 C {devices/lab_pin.sym} 440 -370 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 -310 0 1 {name=l18 sig_type=std_logic lab=vbat}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 -340 0 0 {name=RA
-L=9650
+L=6400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -163,7 +166,7 @@ C {devices/lab_pin.sym} 1040 -370 0 0 {name=l22 sig_type=std_logic lab=tapn}
 C {devices/lab_pin.sym} 1040 -310 0 0 {name=l23 sig_type=std_logic lab=tapp}
 C {devices/lab_pin.sym} 1020 -340 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1240 -340 0 0 {name=RC
-L=3150
+L=6400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
