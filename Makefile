@@ -49,7 +49,7 @@ reference: netlist
 	@rm -rf $(BUILD)/reference && mkdir -p $(BUILD)/reference
 	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $(BUILD)/reference/.spiceinit
 	cd bench && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/reference ngspice -b reference.sp > $(CURDIR)/$(BUILD)/reference/reference.log 2>&1
-	@grep -E '^(pce_pct|icell_ua|s11_db|gate_._offset_mv|drift_pct) =|not settled' $(BUILD)/reference/reference.log
+	@grep -E '^(pce_pct|free_gate_pce_pct|icell_ua|s11_db|gate_._offset_mv|drift_pct) =|not settled' $(BUILD)/reference/reference.log
 
 clean:
 	rm -rf $(BUILD)

@@ -20,4 +20,10 @@ xdut port_dut vbat_dut bias_dut 0 harvester
 xrf_dut port_dut rf_source dbm={pin_dbm}
 vcell_dut vbat_dut 0 {vdd}
 vbias_dut vbat_dut bias_dut 0
+
+* Print the figure even where the gate test fails
+.control
+let reference_pce = pce_pct_dut
+echo "free_gate_pce_pct = $&reference_pce"
+.endc
 .end

@@ -125,9 +125,16 @@ Gate capacitance and gate-path loss
 
 M1 has about 1.2 pF of gate and M2 about 0.2 pF, each behind a 1 pF DC block.
 The L2 branch runs below its resonance with that load, so the gates follow
-mid in phase with a larger swing. The gate-path loss is inside every simulated figure: L2 has a Q of 50
-and the feed resistors are sectioned where they meet the gates. It is not yet
-broken out on its own, which the model will do.
+mid in phase with a larger swing: 1.28 V of gate_p and 1.39 V of gate_n
+against 1.02 V of rf (half of peak to peak) at tt, 0 dBm, 1.2 V. In that run L2's series
+loss dissipates 17 uW, 1.7 points of the available 1 mW, inside the 5-point
+gate-path budget, and L1's dissipates 60 uW, 6.0 points, at its 6-point
+budget. (Measured as the mean of V squared over R across each coil's loss
+resistor over the last 100 cycles, in a copy of the signoff pce deck,
+schematic.) The RF loss in the sectioned feed resistors and in the gates
+themselves is inside the simulated PCE but not yet broken out, which the
+model will do.
+
 
 Gate time constant and cycle count
 ----------------------------------
