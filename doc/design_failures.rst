@@ -34,8 +34,10 @@ forward biased, also in a deck holding one diode and a resistor. The kit's
 xschem default area of 1e12 is also wrong under the models' scale of 1e-6: at
 0.6 V it reads kiloamps. Fix: plain level-1 junction cards in the schematic,
 with the kit's area terms (js, cj, mj, pb, n), and areas in square microns.
-Their reverse current and capacitance match the kit card at the same area.
-The sidewall terms are left out until the wells are drawn.
+For the n-well over the substrate at 460 um2, the plain card reads 0.302 pA at
+0.3 V of reverse bias against the kit card's 0.302 pA, and 5.3 uA at 0.6 V
+forward against 3.3 uA (operating points of both cards in one deck). The
+sidewall terms are left out until the wells are drawn.
 
 A sweep that changed the wrong length
 -------------------------------------
@@ -90,5 +92,16 @@ design notes, and the long reference run checks the fixed count.
 Long reference run
 ------------------
 
-Command: ``make reference`` (bench/reference.sp, tt, 0 dBm, 1.2 V, no gate
-hold, 50,000 cycles, one core).
+Command: ``make reference`` (bench/reference.sp: tt, 0 dBm, 1.2 V, no gate
+hold, 50,000 cycles, one core, about 11 minutes, schematic).
+
+Result: the free gates end 19 mV (gate_n) and 36 mV (gate_p) below their
+operating points, so the 2 mV test fails and the bench prints nan. The raw
+figure, printed as free_gate_pce_pct, is 52.01%, against 52.34% from the held
+1,000-cycle pce bench at the same point: 0.33 points apart, inside the
+0.5-point aim. Cause of the offsets: the rectified gate current of the kit's
+MOS models (see above) has tens of nA to push through megohms, so a free gate
+in simulation settles away from the operating point that a silicon gate
+keeps. The reference does not settle to the 2 mV test, and this record says
+so; the held bench is the figure of record. The second reference point of
+the plan (ss_cold, 5 dBm, 1.5 V) has not been run.

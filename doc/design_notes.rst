@@ -165,4 +165,6 @@ Long reference run
 
 ``make reference`` runs bench/reference.sp: the same harvester at tt, 0 dBm,
 1.2 V, without the gate hold, for 50,000 cycles (about five time constants).
-Its result is recorded in design_failures.rst, with its command.
+It read 52.01% with free gates against 52.34% from the held 1,000-cycle
+bench, 0.33 points apart; its gates ended 19 and 36 mV off their operating
+points, which design_failures.rst explains.
