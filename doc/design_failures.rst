@@ -67,7 +67,40 @@ Device stress at 5 dBm
 The largest terminal pair reaches 2.52 V at ss_cold, 1.5 V, 5 dBm, and
 1.96 V at tt, 0 dBm, 1.2 V (swing budget in design_notes.rst). Cause: mid
 swings 0.5 to 0.7 V beyond both rails at high power, and the gates swing
-beyond mid by the compensation. Fix: none yet. stress_5dbm is pending.
+beyond mid by the compensation. Three attempts, each on a copy of the
+committed core with ``signoff sim`` of the pce bench (ss_cold at 5 dBm and
+1.5 V, tt at 0 and -8 dBm and 1.2 V, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Stress, ss_cold 5 dBm 1.5 V
+     - PCE tt 0 dBm
+     - PCE tt -8 dBm
+   * - committed core (L1 38 nH, L2 29 nH)
+     - 2.52 V
+     - 52.3%
+     - 24.9%
+   * - 1. less compensation, L2 22 nH
+     - 2.44 V
+     - 51.6%
+     - 14.2%
+   * - 2. both devices twice as wide
+     - 2.53 V (drain-source pairs 1.81 and 1.88 V)
+     - 37.9% (S11 -4.3 dB)
+     - -0.3%
+   * - 3. twice as wide, match retuned (L1 26 nH, L2 16 nH)
+     - 2.38 V
+     - 50.8%
+     - -0.1%
+
+Wider devices bring the drain-source pairs under the limit, but the gate to
+drain pairs stay near 2.4 V, because the gate swing that the compensation
+needs at 0 dBm grows in proportion at 5 dBm. No attempt closed the row, and
+the wider ones lose the -8 dBm row. Fix: none yet. stress_5dbm stays pending
+with 2.52 V; a gate drive that limits at high power, or a thicker-oxide
+device, is the next lever.
 
 mid beyond the rails
 --------------------
