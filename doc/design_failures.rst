@@ -19,7 +19,7 @@ RF-off drain with separated taps
 --------------------------------
 
 With the taps at 0.575 and 0.45 of vbias the RF-off drain at ff_hot and 1.5 V
-was 2.6 uA (idle deck, operating point). Cause: with both bodies at mid the
+was 2.6 uA (operating point of a design-sweep deck, schematic). Cause: with both bodies at mid the
 two devices form a stack whose gate-source voltages add up to the tap
 separation, and nothing else holds them off. Fix: taps 1.5% apart, M2 at
 0.25 um. The idle bench now reads 315 nA at ff_hot and 1.5 V, bias

@@ -6,7 +6,8 @@ raised against the plan and the specification later. Each finding is listed
 below with the case that fails, its severity, what was done, and the test or
 run that covers it. Findings R1 to R10 come from the first review, S1 to S3
 from the second. Where the fix is not built yet, the item is on
-``signoff/pending``.
+``signoff/pending``. Figures are from the schematic, in the last
+``signoff run signoff/harvester.toml`` unless the row names another run.
 
 .. list-table::
    :header-rows: 1

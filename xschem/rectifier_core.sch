@@ -15,13 +15,14 @@ specification's least PMOS
 length. W 360 um in 36
 fingers of 10 um keeps mid
 within 0.4 V of vss at
-0 dBm. About 1.1 pF of gate.} 0 -690 0 0 0.2 0.2 {}
+0 dBm. About 1.2 pF of gate.} 0 -690 0 0 0.2 0.2 {}
 T {M2: L 0.25 um, longer than
 the least 0.15 um, halves the
 RF-off stack leakage at ff_hot.
-W 60 um in 6 fingers: the NMOS
-needs a fifth of the PMOS
-width for the same drop.} 300 -690 0 0 0.2 0.2 {}
+W 60 um in 6 fingers, a sixth
+of M1, gives about M1's drop:
+mid 0.46 V over vbat against
+0.39 V under vss at 0 dBm.} 300 -690 0 0 0.2 0.2 {}
 T {Gate DC blocks} 620 -900 0 0 0.3 0.3 {}
 T {CBP, CBN: 1 pF each. With
 the gate capacitance they set
