@@ -28,18 +28,6 @@ T {CBP, CBN: 1 pF each. With
 the gate capacitance they set
 the load that L2 carries
 below its resonance.} 620 -690 0 0 0.2 0.2 {}
-T {Well junctions} -280 -460 0 0 0.3 0.3 {}
-T {M1 n-well (mid)
-over the substrate} -280 -270 0 0 0.2 0.2 {}
-T {M2 p-well (mid) over
-its deep n-well (vbat)} 20 -270 0 0 0.2 0.2 {}
-T {Deep n-well (vbat)
-over the substrate} 320 -270 0 0 0.2 0.2 {}
-T {Areas in um2, estimated from the device footprints
-until the core is drawn. The kit's parasitic well diode
-cards stop the transient (time step too small) once
-forward biased, so plain junction cards with the kit's
-area terms stand in.} -280 -210 0 0 0.2 0.2 {}
 T {Bias divider} 760 -460 0 0 0.3 0.3 {}
 T {RA, RB, RC: about 12 Mohm in all
 for a bias current near 120 nA
@@ -56,9 +44,6 @@ and 200 um in the sections.} -280 280 0 0 0.2 0.2 {}
 T {The 200 um at the gate end is split into 20 sections of 10 um, section 0
 on the gate, because poly on an RF-swinging gate is a distributed RC
 line that dissipates RF power. One lumped resistor would hide that loss.} -280 370 0 0 0.2 0.2 {}
-T {Estimated wire loads} 760 -60 0 0 0.3 0.3 {}
-T {Removed once the core is
-drawn and extracted.} 760 140 0 0 0.2 0.2 {}
 N 80 -790 80 -760 {lab=mid}
 N 380 -760 380 -730 {lab=mid}
 C {devices/ipin.sym} -640 -820 0 0 {name=p1 lab=rf}
@@ -130,24 +115,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 900 -790 0 0 {name=l11 sig_type=std_logic lab=grf}
 C {devices/lab_pin.sym} 900 -730 0 0 {name=l12 sig_type=std_logic lab=gate_n}
-C {devices/diode.sym} -160 -340 0 0 {name=DNW
-model=jnwell
-area=460
-}
-C {devices/lab_pin.sym} -160 -370 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -160 -310 0 1 {name=l14 sig_type=std_logic lab=mid}
-C {devices/diode.sym} 140 -340 0 0 {name=DPW
-model=jpwell
-area=130
-}
-C {devices/lab_pin.sym} 140 -370 0 1 {name=l15 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 140 -310 0 1 {name=l16 sig_type=std_logic lab=vbat}
-C {devices/diode.sym} 440 -340 0 0 {name=DDN
-model=jdnwell
-area=300
-}
-C {devices/lab_pin.sym} 440 -370 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 -310 0 1 {name=l18 sig_type=std_logic lab=vbat}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 -340 0 0 {name=RA
 L=6400
 model=res_high_po_0p35
@@ -211,24 +178,3 @@ mult=1
 C {devices/lab_pin.sym} 240 170 0 0 {name=l37 sig_type=std_logic lab=feed_p[20:1]}
 C {devices/lab_pin.sym} 240 230 0 0 {name=l38 sig_type=std_logic lab=feed_p[19:1],gate_p}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 840 60 0 0 {name=CWMID
-m=1
-value=20f
-}
-C {devices/lab_pin.sym} 840 30 0 0 {name=l40 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 840 90 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1040 60 0 0 {name=CWGN
-m=1
-value=10f
-}
-C {devices/lab_pin.sym} 1040 30 0 0 {name=l42 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 1040 90 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1240 60 0 0 {name=CWGP
-m=1
-value=10f
-}
-C {devices/lab_pin.sym} 1240 30 0 0 {name=l44 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 1240 90 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {devices/code_shown.sym} -280 -180 0 0 {name=JUNCTIONS only_toplevel=false value=".model jnwell d level=1 is=4.21e-18 cjo=9e-17 m=0.4509 vj=0.5348 n=1.0791
-.model jpwell d level=1 is=1.4693e-17 cjo=3.824e-16 m=0.33982 vj=0.58758 n=1.0791
-.model jdnwell d level=1 is=6.1049e-17 cjo=7.743e-17 m=0.49 vj=0.5348 n=1.0791"}
