@@ -51,5 +51,49 @@ reference: netlist
 	cd bench && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/reference ngspice -b reference.sp > $(CURDIR)/$(BUILD)/reference/reference.log 2>&1
 	@grep -E '^(pce_pct|free_gate_pce_pct|icell_ua|s11_db|gate_._offset_mv|drift_pct) =|not settled' $(BUILD)/reference/reference.log
 
+# Run the gate current check at two steps and two tolerances (outside CI)
+.PHONY: gate-current
+gate-current:
+	@rm -rf $(BUILD)/gate_current && mkdir -p $(BUILD)/gate_current
+	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $(BUILD)/gate_current/.spiceinit
+	cd bench && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/gate_current ngspice -b gate_current.sp > $(CURDIR)/$(BUILD)/gate_current/gate_current.log 2>&1
+	@grep -E '^gate_._[a-z0-9]+_na =|^running' $(BUILD)/gate_current/gate_current.log
+
+# Studies outside CI, recorded in doc/studies.rst
+STUDY := study/harvester.toml
+STUDY_JOBS ?= 2
+REFERENCE_CYCLES := 100000
+
+.PHONY: safe-power crossings reference-slow reference-slow-5dbm reference-slow-m8dbm
+
+# Sweep input power for the device stress rating
+safe-power: netlist
+	$(PYTHON) study/safe_power.py --jobs $(STUDY_JOBS) $(if $(SCHEMATIC),--schematic)
+
+# Run the short benches at the crossings
+crossings: netlist
+	$(PYTHON) study/crossings.py --jobs $(STUDY_JOBS) $(if $(SCHEMATIC),--schematic)
+
+# Run the long references at ss_cold without the gate hold, one core each
+reference-slow: reference-slow-5dbm reference-slow-m8dbm
+
+reference-slow-5dbm: netlist
+	$(SIGNOFF) sim $(STUDY) reference --corner ss_cold --at pin_dbm=5 --at vdd=1.5 --at cycles=$(REFERENCE_CYCLES) --samples 0 -j 1 --out $(BUILD)/study_reference_5dbm > $(BUILD)/study_reference_5dbm.log 2>&1 || { cat $(BUILD)/study_reference_5dbm.log; exit 1; }
+	@grep -h -E '^(free_gate_pce_pct|gate_._offset_mv|drift_pct) =|settling at|not settled' $(BUILD)/study_reference_5dbm/spec/reference/*/run.log
+
+reference-slow-m8dbm: netlist
+	$(SIGNOFF) sim $(STUDY) reference --corner ss_cold --at pin_dbm=-8 --at vdd=1.2 --at cycles=$(REFERENCE_CYCLES) --samples 0 -j 1 --out $(BUILD)/study_reference_m8dbm > $(BUILD)/study_reference_m8dbm.log 2>&1 || { cat $(BUILD)/study_reference_m8dbm.log; exit 1; }
+	@grep -h -E '^(free_gate_pce_pct|gate_._offset_mv|drift_pct) =|settling at|not settled' $(BUILD)/study_reference_m8dbm/spec/reference/*/run.log
+
+# Draw the rectifier core in Magic and write build/rectifier_core.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout:
+	@mkdir -p $(BUILD)
+	@rm -f $(BUILD)/rectifier_core.gds
+	$(MAGIC) layout/rectifier_core.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }
+	@grep '^layout:' $(BUILD)/layout.log
+
 clean:
 	rm -rf $(BUILD)

@@ -31,14 +31,14 @@ vsense sense port 0
 * Place one on each net listed in gates. The gate settles through megohms
 * over thousands of cycles, so the hold pulls its mean to the operating point
 * through 20 kohm, then fades out with a 3-cycle time constant from
-* 230 cycles before the end. The memory capacitor is open at DC, so it stores
+* 110 cycles before the end. The memory capacitor is open at DC, so it stores
 * the operating point and the hold draws no current there.
 * The hold senses the gate through a 9-cycle low-pass, so it carries no RF
-* current. A hold that loads the gate at RF damps the gate path during
-* turn-on and was seen to leave the rectifier in another steady state.
-* The release comes late because the kit's MOS models draw a rectified gate
-* current of tens of nA under a volt of RF, which moves a free gate by about
-* 0.6 mV every 100 cycles at ff_hot.
+* current and adds no loss while it acts.
+* The release comes late because a free gate drifts in simulation. The kit's
+* MOS models have no gate current (igcmod = igbmod = 0) and every other part
+* on a gate is linear, so the drift is numerical, left by the integration.
+* The hold is valid only while the gate's steady mean is its operating point.
 .global meas_release
 vmeas_release meas_release 0 0
 .subckt gate_hold net
@@ -57,7 +57,7 @@ bhold net 0 i=(v(mean)-v(memory))*5e-5*min(1,exp((v(meas_release)-time*f0)/3))
 *   duts    DUT tags. Tag T is instance xT (port vbat vbias vss, vss on
 *           ground, net mid inside), source xrf_T, cell vcell_T from net
 *           vbat_T to ground, and 0 V ammeter vbias_T from vbat_T to vbias.
-*   cycles  RF cycles in the transient. Both windows must follow the hold.
+*   cycles  RF cycles in the transient, at least 500 with a hold
 *   gates   held gate nets as TAG.NET, such as dut.gate_n (optional)
 if $?duts eq 0
   echo "measurement void: duts is not set"
@@ -185,6 +185,12 @@ end
 * Weight each time step for the windows
 * W2 is the last 100 cycles and W1 the 100 before. Each step's trapezoid is
 * clipped to the window, so a window edge needs no time point of its own.
+* The hold covers W1 up to its last 10 cycles and is down to 4% as W2 opens.
+* The gate test needs W2 free, or it would read the hold. The drift test needs
+* only that both windows follow the ramp and the fast settling of the match,
+* CR and the cell current. A held W1 is fine for it, because the hold carries
+* no current while a gate mean sits at its operating point, and a release that
+* moved the cell current would add to the drift rather than hide it.
 let meas_width = 100*meas_period
 let meas_before = time[0, meas_points - 2]
 let meas_after = time[1, meas_points - 1]

@@ -1,5 +1,6 @@
 * Harvester efficiency, free gates over a long run
-.param pin_dbm=0 vdd=1.2
+.param pin_dbm=0 vdd=1.2 cycles=50000
+.csparam reference_cycles={cycles}
 
 * Kit models and blocks, for a run by hand
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -11,7 +12,8 @@
 .control
 set duts = ( dut )
 set gates = ( dut.gate_n dut.gate_p )
-set cycles = 50000
+let reference_count = reference_cycles
+set cycles = "$&reference_count"
 .endc
 .include measure.inc
 
@@ -21,9 +23,29 @@ xrf_dut port_dut rf_source dbm={pin_dbm}
 vcell_dut vbat_dut 0 {vdd}
 vbias_dut vbat_dut bias_dut 0
 
-* Print the figure even where the gate test fails
 .control
+
+* Print the figure even where the gate test fails
 let reference_pce = pce_pct_dut
 echo "free_gate_pce_pct = $&reference_pce"
+
+* Trace the settling at every twentieth of the run
+* Each line gives the 100-cycle means that end at that cycle, so the last one
+* repeats the measuring window. Its lines carry no "=", so they are no figures.
+let trace_span = meas_after - meas_before
+let trace_icell = 0.5*(i(vcell_dut)[0, meas_points - 2] + i(vcell_dut)[1, meas_points - 1])
+let trace_gate_n = 0.5*(v(xdut.gate_n)[0, meas_points - 2] + v(xdut.gate_n)[1, meas_points - 1])
+let trace_gate_p = 0.5*(v(xdut.gate_p)[0, meas_points - 2] + v(xdut.gate_p)[1, meas_points - 1])
+let trace_interval = meas_cycles/20
+let trace_cycle = trace_interval
+while trace_cycle le meas_cycles
+  let trace_weight = trace_span*(meas_before ge (trace_cycle - 100)*meas_period)*(meas_after le trace_cycle*meas_period*(1 + 1e-9))
+  let trace_total = mean(trace_weight)
+  let trace_pce = 100*meas_vdd*mean(trace_weight*trace_icell)/trace_total/meas_pavail
+  let trace_offset_n = 1000*(mean(trace_weight*trace_gate_n)/trace_total - meas_gop_dutgate_n)
+  let trace_offset_p = 1000*(mean(trace_weight*trace_gate_p)/trace_total - meas_gop_dutgate_p)
+  echo "settling at cycle $&trace_cycle: pce $&trace_pce %, gate_n $&trace_offset_n mV, gate_p $&trace_offset_p mV"
+  let trace_cycle = trace_cycle + trace_interval
+end
 .endc
 .end

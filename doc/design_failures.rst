@@ -51,25 +51,100 @@ L2 of 29 nH and L1 of 40 nH), and the design returned to M1 at 0.35 um. Fix:
 each sized point is now confirmed with the pce bench through signoff before
 it is kept.
 
-Rectified gate current in the MOS models
-----------------------------------------
+Gate drift after the hold is released
+-------------------------------------
 
 A free gate drifted away from its operating point after the hold was
-released, by about 0.6 mV every 100 cycles at ff_hot. A deck that drives only a gate and mid with sines reads an average
-gate current of 22 nA at ff, 70 C, and it does not fall with the time step,
-while a DC sweep of the same gate reads zero. Cause: the kit's BSIM4 charge
-model under a volt of RF, not a physical DC path. Fix: the bench releases the
-hold 110 cycles before the end, so a settled gate stays within the 2 mV test.
+released, by about 0.6 mV every 100 cycles at ff_hot in an earlier cut. This
+was first put down to a rectified gate current in the kit's MOS models, which
+is wrong. The models set igcmod = igbmod = 0, so they carry no gate current,
+and every other part on a gate node (MIM DC block, poly feed and its
+capacitance) is linear. In exact arithmetic a gate's steady mean is therefore
+its operating point, and any mean current at a gate is numerical, left by the
+integration.
+
+``make gate-current`` (bench/gate_current.sp, ff models at 70 C, about 10 s)
+checks this on the two devices alone. It drives mid and each gate with sines
+as at ff_hot, 0 dBm, 1.2 V (mid 0.605 V, gate_p 0.591 V and gate_n 0.609 V
+mean, with fundamental amplitudes of 0.975, 1.294 and 1.418 V, taken from the
+held pce bench at that point). Nothing else connects to either gate. The deck
+integrates each gate current over cycles 100 to 200 with the solver settings
+of measure.inc and divides by the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - M1 (gate_p)
+     - M2 (gate_n)
+   * - operating point at the mean levels
+     - 0
+     - 0
+   * - transient, step T/100, reltol 1e-5
+     - 1.18 nA
+     - -0.26 nA
+   * - transient, step T/400, reltol 1e-5
+     - 0.72 nA
+     - -0.13 nA
+   * - transient, step T/100, reltol 1e-6
+     - -0.04 nA
+     - -0.01 nA
+
+The mean gate current changes with the time step, and falls thirtyfold when
+reltol is ten times tighter, against a peak gate current of 2.8 mA in M1. It
+is numerical. The earlier figure of 22 nA that did not fall with the time step
+does not reproduce, and its deck is not in the project. Note that an average
+of the sampled gate current, rather than its integral, reads tens of nA of
+either sign in this deck, changing with the step and the window edges, so it
+cannot resolve a current of this size.
+
+The devices alone give about 1 nA at the bench's step. The same deck at tt,
+27 C, with the tt levels (a copy run by hand, not a make target) reads
+0.53 nA for M1 and -0.21 nA for M2 at T/100. A free gate in the long
+reference run at tt settles 19 to 36 mV below its operating point, which
+through about 5 Mohm is 4 to 7 nA, and gate_n moves opposite to the way its
+own device's current would push it. Most of the numerical current therefore
+comes from the integration of the whole gate node, not from the device model.
+
+Fix: none in the circuit. The bench holds each gate at its operating point,
+which is valid because the drift is numerical, and releases it 110 cycles
+before the end so that a settled gate stays inside the 2 mV test. At ff_hot,
+0 dBm, 1.2 V the held pce bench ends with gate_p 0.37 mV below and gate_n
+0.11 mV above its operating point (``signoff sim`` of a copy of the pce bench,
+schematic). The hold would not be valid for a gate whose steady DC moves with
+the RF on purpose, such as one behind a DC-restoring clamp.
 
 Device stress at 5 dBm
 ----------------------
 
-The largest terminal pair reaches 2.52 V at ss_cold, 1.5 V, 5 dBm, and
-1.96 V at tt, 0 dBm, 1.2 V (swing budget in design_notes.rst). Cause: mid
-swings 0.5 to 0.7 V beyond both rails at high power, and the gates swing
-beyond mid by the compensation. Three attempts, each on a copy of the
-committed core with ``signoff sim`` of the pce bench (ss_cold at 5 dBm and
-1.5 V, tt at 0 and -8 dBm and 1.2 V, schematic):
+The largest terminal pair of the committed first cut reaches 2.52 V at
+ss_cold, 5 dBm, 1.5 V (M2 gate to vbat), and 1.96 V at tt, 0 dBm, 1.2 V (swing
+budget in design_notes.rst). The current schematic, with the estimated wire
+loads removed and the well junction cards at the top level, reads 2.50 V and
+1.95 V at the same points (a copy of the pce bench that also prints each net's
+extremes, run with ``signoff sim`` at the points of the pin table in
+README.md, schematic).
+
+Cause. Each device blocks vbat plus the other device's conduction drop,
+because mid swings from one drop below vss to one drop above vbat. At 5 dBm
+the drops are 0.5 to 0.8 V, so even the drain-source pairs pass 1.98 V at a
+1.5 V cell unless both drops stay under 0.48 V. The gate-drain pairs are
+worse. Each gate swings k times the rf amplitude a about a DC level near
+vbat/2, so in the blocking half-cycle M1's gate rises to vbat/2 + k a over vss
+and M2's gate falls to vbat/2 - k a under vbat. Either pair stays within
+1.98 V only while k a is below 1.98 - vbat/2, which is 1.38 V at a 1.2 V cell
+and 1.23 V at 1.5 V. The doubler sets a near
+(vbat + both drops)/2. At tt, 0 dBm, 1.2 V the run above reads a = 1.03 V
+(fundamental), so k of about 1.35 fits, which is what L2 gives. At tt, 0 dBm,
+1.5 V it reads a = 1.15 V, so only about 1.07 fits, and less at 5 dBm where
+the drops grow. The -8 dBm row needs k of about 1.35 for its margin at
+ss_cold (with less, in attempt 1 below, PCE at tt, -8 dBm falls from 24.9% to
+14.2%). L2 and the gate load fix k for every input, so no one value meets
+both.
+
+Three attempts on a copy of the committed core, each run with ``signoff sim``
+of the pce bench (ss_cold at 5 dBm and 1.5 V, tt at 0 and -8 dBm and 1.2 V,
+schematic):
 
 .. list-table::
    :header-rows: 1
@@ -97,10 +172,60 @@ committed core with ``signoff sim`` of the pce bench (ss_cold at 5 dBm and
 
 Wider devices bring the drain-source pairs under the limit, but the gate to
 drain pairs stay near 2.4 V, because the gate swing that the compensation
-needs at 0 dBm grows in proportion at 5 dBm. No attempt closed the row, and
-the wider ones lose the -8 dBm row. Fix: none yet. stress_5dbm stays pending
-with 2.52 V; a gate drive that limits at high power, or a thicker-oxide
-device, is the next lever.
+needs at 0 dBm grows in proportion at 5 dBm.
+
+Three further levers were studied on the schematic at ss_cold, 5 dBm, 1.5 V,
+with the other rows checked for the best variants. Their design-sweep decks
+are not kept in the project, so the figures below are those recorded when
+they ran, and none was rerun for this note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Variants
+     - Best stress
+     - What broke
+   * - DC-restoring clamps on both gates (thick-oxide clamp devices, their
+       gates at the divider taps)
+     - 14
+     - 2.00 V over the whole run, 1.86 V settled
+     - The clamps lag the 100-cycle RF ramp. In steady state they
+       over-compensate, so the net charge turns negative, or PCE at tt, 0 dBm
+       falls by 10 points.
+   * - M2 as a thick-oxide native NMOS (nfet_03v3_nvt or nfet_05v0_nvt),
+       M1's gate fed from rf
+     - 20
+     - 2.03 V (M1 drain to source)
+     - The 3.3 V native drains 0.5 to 340 uA with RF off. The 5 V native is
+       too weak, and mid goes 0.8 V above vbat.
+   * - Symmetric gate limiters (anti-parallel PMOS clamps from each gate to
+       its bypassed tap, with switched wells), an rf shunt, and both
+     - 13
+     - 1.83 V, with no net charge
+     - A gate clamp loads rf through the low source impedance of the L2
+       branch, so rf collapses to the level where the clamp just conducts
+       (S11 -2 to -4 dB, no net charge). Clamps low enough for the row also
+       stop the 0 dBm and -8 dBm points. The rf shunt alone leaves 2.33 to
+       2.45 V.
+
+The variants that met 1.98 V (1.83 and 1.91 V) delivered no net charge. The
+closest one that still charged the cell and held the RF-off drain read
+2.09 V, at a cost of 10 points at 0 dBm. Note that a DC-restoring clamp moves
+its gate's DC with the RF on purpose, which breaks the premise of the bench's
+gate hold, so such a design needs another settling method.
+
+Result. No lever met the row without losing another, as the analysis
+predicts: the gate excursion must stay within 1.98 - vbat/2, rf must reach
+(vbat + both drops)/2, and the gate drive must stay near 1.35 times rf for
+the -8 dBm row. stress_5dbm is out of reach with 1.8 V rectifier devices in
+this doubler. It stays printed as unmet with its best figure, 2.52 V for the
+committed core at ss_cold, 5 dBm, 1.5 V (2.50 V on the current schematic), and
+the locked table records the attempts. The gate drive is unchanged. What
+could close the row later is a gate gain that falls with input power. That
+needs a loop whose stability and start-up must be shown, and it must meet D1
+to D3 of design_review.rst. Until then the datasheet rates the safe input
+power for each cell voltage and corner instead.
 
 mid beyond the rails
 --------------------
@@ -132,9 +257,10 @@ Result: the free gates end 19 mV (gate_n) and 36 mV (gate_p) below their
 operating points, so the 2 mV test fails and the bench prints nan. The raw
 figure, printed as free_gate_pce_pct, is 52.01%, against 52.34% from the held
 1,000-cycle pce bench at the same point: 0.33 points apart, inside the
-0.5-point aim. Cause of the offsets: the rectified gate current of the kit's
-MOS models (see above) has tens of nA to push through megohms, so a free gate
-in simulation settles away from the operating point that a silicon gate
-keeps. The reference does not settle to the 2 mV test, and this record says
-so; the held bench is the figure of record. The second reference point of
+0.5-point aim. Cause of the offsets: a numerical mean current of a few nA at
+each gate node (see Gate drift after the hold is released) flows through
+about 5 Mohm, so a free gate in simulation settles away from the operating
+point that the circuit keeps in exact arithmetic. The reference does not
+settle to the 2 mV test, and this record says so; the held bench is the
+figure of record. The second reference point of
 the plan (ss_cold, 5 dBm, 1.5 V) has not been run.

@@ -103,11 +103,10 @@ plus a drop. At 5 dBm the drops are 0.5 to 0.7 V, so a 1.5 V cell cannot stay
 under 1.98 V unless both drops fall below 0.48 V. The gate-drain pairs are
 worse, because the gate swings beyond mid by the compensation. The largest
 pair is 2.52 V, M2's gate to drain at ss_cold and 1.5 V. At 0 dBm and 1.2 V
-the largest pair is 1.96 V at tt and 2.01 V at ss_cold. The
-stress row is therefore pending with that figure. Levers for the next cut are
-wider devices for smaller drops at high power, a match that detunes above
-0 dBm, and a smaller compensation depth; the specification allows a change of
-device where the 1.8 V devices cannot hold.
+the largest pair is 1.96 V at tt and 2.01 V at ss_cold. The levers tried
+since, and the analysis that puts the stress row out of reach with 1.8 V
+rectifier devices in this doubler, are in design_failures.rst (Device stress
+at 5 dBm).
 
 Match
 -----
@@ -147,18 +146,27 @@ take 30,000 cycles and about 10 minutes a run.
 The gate's steady-state mean is its operating-point voltage, so the bench
 holds each gate there instead of waiting. A fixture in bench/measure.inc pulls
 the low-passed gate voltage to its operating point through 20 kohm, so it
-carries no RF current, and releases it 110 cycles before the end. The
-transient is 1,000 cycles: 100 of ramp, about 790 held, and the last 200 for
-the two windows. The last window then checks each gate mean against its
+carries no RF current, and releases it 110 cycles before the end with a
+3-cycle fade. The transient is 1,000 cycles: 100 of ramp, then the hold until
+cycle 890. The first window (cycles 800 to 900) is therefore held for all but
+its last 10 cycles, and the last window (900 to 1,000) is free. The drift test
+compares the two, which is sound because the hold carries no current while a
+gate sits at its operating point, so a release that moved the cell current
+would show as drift. The last window then checks each gate mean against its
 operating point, within 2 mV. A hold that loads the gates at RF would add loss
 while it acts, so the low-pass keeps it out of the RF path.
 
-The release is late because the kit's MOS models draw a rectified gate
-current of tens of nA under a volt of 915 MHz swing (a deck with sinusoidal
-gate drive and no other path reads 22 nA at ff, 70 C, converged in time step).
-A silicon gate has no such DC path. A free gate drifts under that current by
-about 0.6 mV every 100 cycles at ff_hot in an earlier cut, so an early
-release fails the 2 mV test for a reason that is not settling.
+The release is late because a free gate drifts in simulation, by about
+0.6 mV every 100 cycles at ff_hot in an earlier cut, so an early release
+fails the 2 mV test for a reason that is not settling. The drift is
+numerical. The kit's MOS models have no gate current (igcmod = igbmod = 0),
+the other parts on a gate node are linear, and ``make gate-current`` reads a
+mean gate current of the devices alone that changes with the time step and
+the tolerance (M1 1.18 nA at T/100 and 0.72 nA at T/400, -0.04 nA with reltol
+tightened to 1e-6, at ff, 70 C, with the gate swing of 0 dBm). The hold is
+valid for that reason, since it keeps each gate at the mean that the circuit
+holds in exact arithmetic. The record is in design_failures.rst (Gate drift
+after the hold is released).
 
 Long reference run
 ------------------

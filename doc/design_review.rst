@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second set of cases was
-raised against the plan and the specification later. Each finding is listed
-below with the case that fails, its severity, what was done, and the test or
-run that covers it. Findings R1 to R10 come from the first review, S1 to S3
-from the second. Where the fix is not built yet, the item is on
-``signoff/pending``. Figures are from the schematic, in the last
-``signoff run signoff/harvester.toml`` unless the row names another run.
+The plan was reviewed before design work began, and a further set of cases
+was raised against the plan and the specification later. Each finding is
+listed below with the case that fails, its severity, what was done, and the
+test or run that covers it. Findings R1 to R10 come from the first review and
+S1 to S3 from that further set. Findings D1 to D7 come from the second
+round, a review of the plan as revised after the first cut, and have a table
+of their own. Where the fix is not built yet, the item is on
+``signoff/pending``. Figures are from the schematic, in the last ``signoff
+run signoff/harvester.toml`` unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +29,10 @@ from the second. Where the fix is not built yet, the item is on
        from L2, and both bodies sit at mid (M2 in a p-well over a deep
        n-well). This did not close the row. The doubler itself puts vbat plus
        one conduction drop across each device, and the first cut reaches
-       2.09 to 2.52 V at 5 dBm. The row stays open.
-     - stress_5dbm (pending); per-pair peaks printed by the pce bench;
+       2.09 to 2.52 V at 5 dBm. The row is out of reach with 1.8 V rectifier
+       devices in this doubler and stays printed as unmet
+       (design_failures.rst, Device stress at 5 dBm).
+     - stress_5dbm (unmet, pending); per-pair peaks printed by the pce bench;
        swing budget in design_notes.rst
    * - R2
      - RF off, bodies at mid. M2 and M1 form a stack from vbat to vss whose
@@ -129,3 +133,105 @@ from the second. Where the fix is not built yet, the item is on
      - Not built yet. The extracted rows are listed on signoff/pending until
        a kind analog configuration runs the drawn core.
      - extracted_rows and layout (pending)
+
+Second round
+------------
+
+The plan as revised after the first cut (device stress at a 1.5 V cell, a
+limiter at high power, the drawn core and its extraction, the planted faults,
+the order of work) was reviewed again with the same aim. D1 to D3 concern a
+limiter. No limiter is in the design, because the limiter study failed
+(design_failures.rst, Device stress at 5 dBm), so these three stand as the
+rules that any later limiter or gain control must meet. Rows whose covering
+test is still being built name the test and give no outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - ss_cold, 5 dBm, 1.5 V with a limiter that clips rf near 1.05 V. The
+       L2 branch is a tuned low-pass, so each gate follows k times the
+       fundamental of rf, up to 4/pi x 1.05 = 1.31 V for a clipped wave. With
+       k of 1.17, gate_n falls to 0.75 - 1.17 x 1.31 V and sees 2.28 V to
+       vbat. A limiter at rf alone does not bound the gate pairs.
+     - serious
+     - Rule for any later limiter: the gate drive gets its own amplitude
+       limit, symmetric about each gate's DC level, with a threshold that
+       falls as the cell voltage rises. An rf shunt bounds only the drops.
+       No limiter is in the design. The study of symmetric gate clamps and an
+       rf shunt (13 variants) met 1.98 V only where the cell stopped
+       charging.
+     - stress_5dbm at every corner and cell (unmet, out of reach); the
+       limiter study's record in design_failures.rst
+   * - D2
+     - 1.2 V, 0 dBm. rf swings about 1.05 V either side of vss, because L1
+       ties its DC level to the port. A thick-oxide NMOS shunt puts n+ on rf
+       in the substrate and clips rf near -0.6 V, and a PMOS whose n-well is
+       on rf clips the same way. The MOS models carry no well diode, so the
+       simulation misses it.
+     - serious
+     - Rule for any device on rf, grf or a gate: it sits in a well biased to
+       stay reverse over the whole swing, and every such well gets a
+       junction card. No limiter is in the design. The core's own wells (M1's
+       n-well at mid, M2's p-well at mid over a deep n-well at vbat) have
+       their cards in spice/harvester.spice (core_wells).
+     - pce_0dbm and charge_m8dbm; mid_below_vss_v and mid_above_vbat_v
+       lines; LVS in signoff/rectifier_core.toml
+   * - D3
+     - tt and ss_cold, 2.5 to 5 dBm. A limiter carries the current that
+       holds rf near its threshold, so the transistor PCE counts its loss,
+       and a model without it reads high by that share, past 5 points at
+       5 dBm.
+     - serious
+     - Rule for the model: it reports any limiter inside its matching loss,
+       with the limiter's I-V from a block simulation at the same corner. No
+       limiter is in the design, and the model is not built yet.
+     - model_agreement at 2.5 and 5 dBm (pending)
+   * - D4
+     - Once the core is drawn, every harvester row simulates its extracted
+       layout. A planted fault that patches the core's schematic (RA at a
+       tenth of its length) then moves no figure and only breaks the match
+       between schematic and layout, which is a crash rather than a catch.
+     - serious
+     - Circuit faults patch parts that stay schematic (lmatch, the coils,
+       spice/harvester.spice). A divider slip becomes the layout fault, in
+       the layout script, caught with room by the RF-off drain or the bias
+       row.
+     - the faults check of both configurations (signoff/harvester.toml and
+       signoff/rectifier_core.toml)
+   * - D5
+     - The plan still asked for a cycle count of at least three gate time
+       constants (7,500 to 30,000 cycles), while the benches settle the
+       gates by a hold and run 1,000 cycles. The 0.5% drift test cannot see
+       a drift that slow.
+     - minor
+     - The hold is the settling method, checked by long reference runs
+       without it, outside CI: tt, 0 dBm, 1.2 V (run, 0.33 points from the
+       held bench, design_failures.rst), ss_cold, 5 dBm, 1.5 V and ss_cold,
+       -8 dBm, 1.2 V. The review's estimate of 18 minutes of CI does not
+       hold, because the first cut's whole CI takes 60 s on 8 cores.
+     - ``make reference``; doc/studies.rst, Long reference runs
+   * - D6
+     - ss_cold, -8 dBm. MIM bottom plates on rf and grf placed over the
+       resistor array couple part of their swing onto the poly lines, each
+       of which then loads like a gate feed (about 10 uS), and a
+       capacitance-only extraction of lumped resistor instances misplaces
+       that loss.
+     - minor
+     - Keep the MIMs and every rf, grf or gate wire off the resistor array.
+     - doc/layout.rst (layout note); charge_m8dbm on the extracted core
+   * - D7
+     - The crossing of passives against transistors used only tt
+       transistors, so ss_cold never met low MIM and poly values, and the
+       crossings ran only on the schematic.
+     - minor
+     - Add slow transistors with low passives and fast transistors with high
+       passives, and rerun the crossings and the safe-input-power sweep on
+       the extracted core.
+     - doc/studies.rst, Crossings and Safe input power

@@ -16,6 +16,7 @@ WELLS = {
     "jdnwell": ("vss", "vbat"),
 }
 SECTIONS = 20
+WELLS_PATH = "spice/harvester.spice"
 SECTION_UM = 10.0
 NODE_COUNT = {"c": 2, "r": 2, "l": 2, "d": 2, "m": 4}
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -196,6 +197,35 @@ def feed_chain(devices, gate):
             return chain, node
 
 
+def check_wells(path):
+    try:
+        blocks = {block["name"]: block for block in read_core(path)}
+    except (OSError, NetlistError) as error:
+        check("top level read", False, str(error))
+        return
+    wells = blocks.get("core_wells")
+    if not check("core_wells present", wells is not None, f"no core_wells in {path}"):
+        return
+    check("core_wells pins", wells["pins"] == ["mid", "vbat", "vss"], " ".join(wells["pins"]))
+    for model, nodes in WELLS.items():
+        found = [device for device in wells["devices"] if device["model"] == model]
+        if not check(f"{model} well diode present", len(found) == 1, f"{len(found)} found"):
+            continue
+        diode = found[0]
+        check(f"{model} nodes", tuple(diode["nodes"]) == nodes, " ".join(diode["nodes"]))
+        for key, low, high in (("area", 1, 1e5), ("pj", 1, 1e4)):
+            try:
+                value = evaluate(diode["params"][key], diode["params"])
+                check(f"{model} {key} in um", low <= value <= high, f"{value}")
+            except (KeyError, NetlistError) as error:
+                check(f"{model} {key} in um", False, f"missing or unreadable {error}")
+        check(f"{model} card present", model in wells.get("models", []), "no .model card")
+    for harvester in ("harvester",):
+        block = blocks.get(harvester)
+        calls = [device for device in block["devices"] if device["model"] == "core_wells"] if block else []
+        check(f"{harvester} places core_wells once", len(calls) == 1, f"{len(calls)} found")
+
+
 def main():
     path = sys.argv[1] if len(sys.argv) > 1 else "build/rectifier_core.spice"
     print(f"reading {path}")
@@ -240,20 +270,13 @@ def main():
         values = " ".join(f"{key}={value:.4g}" for key, value in junctions.items())
         check(f"{device['name']} junctions non-zero", not zero, values)
 
-    # check the well diodes
-    for model, nodes in WELLS.items():
-        found = [device for device in devices if device["model"] == model]
-        short = model
-        if not check(f"{short} well diode present", len(found) == 1, f"{len(found)} found"):
-            continue
-        diode = found[0]
-        check(f"{short} nodes", tuple(diode["nodes"]) == nodes, " ".join(diode["nodes"]))
-        try:
-            area = evaluate(diode["params"]["area"], diode["params"])
-            check(f"{short} area in um2", 1 <= area <= 1e5, f"{area}")
-        except (KeyError, NetlistError) as error:
-            check(f"{short} area in um2", False, f"missing or unreadable {error}")
-        check(f"{short} card in the cell", model in core.get("models", []), "no .model card")
+    # check that no ideal element remains in the drawn core
+    ideal = [device["name"] for device in devices if device["name"][0] in "cd"]
+    check("no ideal capacitor or diode in the core", not ideal, " ".join(ideal))
+    check("no model card in the core", not core.get("models"), " ".join(core.get("models", [])))
+
+    # check the well junction cards of the top level
+    check_wells(WELLS_PATH)
 
     # trace each gate feed from the gate to the divider
     for gate, tap in (("gate_n", "tapn"), ("gate_p", "tapp")):
