@@ -37,7 +37,7 @@ unit: netlist
 	$(PYTHON) tests/check_netlist.py
 	$(PYTHON) tests/run_tests.py
 
-signoff: netlist
+signoff: netlist layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -64,7 +64,7 @@ STUDY := study/harvester.toml
 STUDY_JOBS ?= 2
 REFERENCE_CYCLES := 100000
 
-.PHONY: safe-power crossings reference-slow reference-slow-5dbm reference-slow-m8dbm
+.PHONY: safe-power crossings reference-typical reference-slow reference-slow-5dbm reference-slow-m8dbm
 
 # Sweep input power for the device stress rating
 safe-power: netlist
@@ -74,16 +74,24 @@ safe-power: netlist
 crossings: netlist
 	$(PYTHON) study/crossings.py --jobs $(STUDY_JOBS) $(if $(SCHEMATIC),--schematic)
 
-# Run the long references at ss_cold without the gate hold, one core each
+# Run the held pce bench, then the long reference without the gate hold, one core each
+define long_reference
+	-$(SIGNOFF) sim $(STUDY) pce --corner $(1) --at pin_dbm=$(2) --at vdd=$(3) --samples 0 -j 1 --out $(BUILD)/study_reference_$(4)_held > $(BUILD)/study_reference_$(4)_held.log 2>&1
+	@grep -h -E '^pce |not settled' $(BUILD)/study_reference_$(4)_held.log $(BUILD)/study_reference_$(4)_held/spec/pce/*/run.log
+	$(SIGNOFF) sim $(STUDY) reference --corner $(1) --at pin_dbm=$(2) --at vdd=$(3) --at cycles=$(REFERENCE_CYCLES) --samples 0 -j 1 --out $(BUILD)/study_reference_$(4) > $(BUILD)/study_reference_$(4).log 2>&1 || { cat $(BUILD)/study_reference_$(4).log; exit 1; }
+	@grep -h -E '^(free_gate_pce_pct|gate_._offset_mv|drift_pct) =|settling at|not settled' $(BUILD)/study_reference_$(4)/spec/reference/*/run.log
+endef
+
+reference-typical: netlist
+	$(call long_reference,tt,0,1.2,tt)
+
 reference-slow: reference-slow-5dbm reference-slow-m8dbm
 
 reference-slow-5dbm: netlist
-	$(SIGNOFF) sim $(STUDY) reference --corner ss_cold --at pin_dbm=5 --at vdd=1.5 --at cycles=$(REFERENCE_CYCLES) --samples 0 -j 1 --out $(BUILD)/study_reference_5dbm > $(BUILD)/study_reference_5dbm.log 2>&1 || { cat $(BUILD)/study_reference_5dbm.log; exit 1; }
-	@grep -h -E '^(free_gate_pce_pct|gate_._offset_mv|drift_pct) =|settling at|not settled' $(BUILD)/study_reference_5dbm/spec/reference/*/run.log
+	$(call long_reference,ss_cold,5,1.5,5dbm)
 
 reference-slow-m8dbm: netlist
-	$(SIGNOFF) sim $(STUDY) reference --corner ss_cold --at pin_dbm=-8 --at vdd=1.2 --at cycles=$(REFERENCE_CYCLES) --samples 0 -j 1 --out $(BUILD)/study_reference_m8dbm > $(BUILD)/study_reference_m8dbm.log 2>&1 || { cat $(BUILD)/study_reference_m8dbm.log; exit 1; }
-	@grep -h -E '^(free_gate_pce_pct|gate_._offset_mv|drift_pct) =|settling at|not settled' $(BUILD)/study_reference_m8dbm/spec/reference/*/run.log
+	$(call long_reference,ss_cold,-8,1.2,m8dbm)
 
 # Draw the rectifier core in Magic and write build/rectifier_core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -94,6 +102,11 @@ layout:
 	@rm -f $(BUILD)/rectifier_core.gds
 	$(MAGIC) layout/rectifier_core.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }
 	@grep '^layout:' $(BUILD)/layout.log
+
+# Redraw doc/layout.png from the layout
+.PHONY: layout-png
+layout-png: layout
+	klayout -zz -r layout/layout_png.py -rd gds=$(BUILD)/rectifier_core.gds -rd png=doc/layout.png
 
 clean:
 	rm -rf $(BUILD)

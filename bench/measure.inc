@@ -33,8 +33,10 @@ vsense sense port 0
 * through 20 kohm, then fades out with a 3-cycle time constant from
 * 110 cycles before the end. The memory capacitor is open at DC, so it stores
 * the operating point and the hold draws no current there.
-* The hold senses the gate through a 9-cycle low-pass, so it carries no RF
-* current and adds no loss while it acts.
+* The hold senses the gate through two 9-cycle low-pass sections, so it
+* carries almost no RF current. One section let about 2% of the gate swing
+* through the hold, which at -8 dBm moved the cell current enough that its
+* release alone failed the drift test.
 * The release comes late because a free gate drifts in simulation. The kit's
 * MOS models have no gate current (igcmod = igbmod = 0) and every other part
 * on a gate is linear, so the drift is numerical, left by the integration.
@@ -45,7 +47,9 @@ vmeas_release meas_release 0 0
 ecopy copy 0 net 0 1
 rmemory copy memory 1g
 cmemory memory 0 1m
-rsense copy mean 10k
+rsense copy between 10k
+cbetween between 0 1p
+rsmooth between mean 10k
 csense mean 0 1p
 bhold net 0 i=(v(mean)-v(memory))*5e-5*min(1,exp((v(meas_release)-time*f0)/3))
 .ends gate_hold

@@ -18,11 +18,11 @@ xwells mid vbat vss core_wells
 * once forward biased, so plain level-1 cards with its js and jsw stand in.
 .subckt core_wells mid vbat vss
 * M1 n-well (mid) over the substrate
-dnwell vss mid jnwell area=460 pj=86
+dnwell vss mid jnwell area=301.2 pj=73.8
 * M2 p-well (mid) over its deep n-well (vbat)
-dpwell mid vbat jpwell area=130 pj=46
-* deep n-well (vbat) over the substrate
-ddnwell vss vbat jdnwell area=300 pj=70
+dpwell mid vbat jpwell area=63.9 pj=35.1
+* deep n-well (vbat) with its n-well ring over the substrate
+ddnwell vss vbat jdnwell area=122.2 pj=46.5
 .model jnwell d level=1 is=4.21e-18 jsw=4.94e-18 n=1.0791 cjo=0
 .model jpwell d level=1 is=1.4693e-17 jsw=7.41e-18 n=1.0791 cjo=0
 .model jdnwell d level=1 is=6.1049e-17 jsw=8.1115e-16 n=1.0791 cjo=0

@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from runs import ROOT, shown, simulate_all, table, view
+from runs import ROOT, limits, shown, simulate_all, table, view
 
 # Crossing name, corner, temperature in place of the corner's, cell in place of the bench's
 CROSSINGS = [
@@ -29,6 +29,7 @@ POINTS = [
 ]
 
 FIGURES = [("pce_pct", 2), ("icell_ua", 2), ("s11_db", 2), ("stress_v", 3), ("drain_na", 1), ("bias_na", 1)]
+PRINTED = {"pce": {"pce_pct", "icell_ua", "s11_db", "stress_v", "bias_na"}, "idle": {"drain_na", "bias_na"}}
 
 
 def label(crossing, point):
@@ -59,33 +60,35 @@ def main():
     results = simulate_all(args.jobs, tasks)
 
     # Tabulate the figures and the verdicts of the rows that hold there
+    bounds = limits()
     lines = []
     misses = []
     for crossing in CROSSINGS:
         for point in POINTS:
             result = results[label(crossing, point)]
             figures = result["runs"][0]["figures"] if result["runs"] else {}
-            held = []
+            said = "; ".join(line for lines_said in result["notes"].values() for line in lines_said)
+            held = [f"{row} {bounds[row]}" for row in point[4]]
+            first_miss = len(misses)
             for row in point[4]:
                 verdict = result["rows"].get(row)
                 if verdict is None:
-                    held.append(f"{row} not judged")
-                    misses.append((crossing[0], point[0], row, "not judged", "signoff printed no verdict"))
-                    continue
-                held.append(f"{row} {verdict['limit']}".strip())
-                if not verdict["status"].startswith("met"):
-                    misses.append((crossing[0], point[0], row, verdict["status"], verdict["text"]))
+                    misses.append((crossing[0], point[0], row, "not judged", said or "signoff printed no verdict"))
+                elif not verdict["status"].startswith("met"):
+                    figure = verdict["text"] if verdict["status"] != "not measured" else f"no figure; the bench said: {said}"
+                    misses.append((crossing[0], point[0], row, verdict["status"], figure))
             cell = crossing[3] or point[3]
             bench = f"{point[0]}, {cell:g} V" if point[1] == "pce" else f"idle, {cell:g} V"
-            lines.append([crossing[0], bench] + [shown(figures.get(key), digits) for key, digits in FIGURES] + [", ".join(held)])
-    header = ["Crossing", "Bench", "PCE (%)", "Cell current (uA)", "S11 (dB)", "Stress (V)", "Drain (nA)", "Bias (nA)", "Rows and limits"]
+            values = [(shown(figures.get(key), digits).replace("none", "no figure") if key in PRINTED[point[1]] else "") for key, digits in FIGURES]
+            lines.append([crossing[0], bench] + values + [", ".join(held), ", ".join(f"{miss[2]} ({miss[3]})" for miss in misses[first_miss:])])
+    header = ["Crossing", "Bench", "PCE (%)", "Cell current (uA)", "S11 (dB)", "Stress (V)", "Drain (nA)", "Bias (nA)", "Rows and limits", "Missed"]
     figures = table(header, lines)
-    missed = table(["Crossing", "Bench", "Row", "Verdict", "signoff's figure"], [list(miss) for miss in misses]) if misses else "No row missed.\n"
+    missed_rows = table(["Crossing", "Bench", "Row", "Verdict", "signoff's figure"], [list(miss) for miss in misses]) if misses else "No row missed.\n"
 
     # Write the tables and the commands
     seconds = sum(result["seconds"] for result in results.values())
     record = [f"View: {view(results)}", f"Core time: {seconds / 60:.0f} min over {len(tasks)} runs", ""]
-    record += ["Commands:", ""] + [f"  {results[task[0]]['command']}" for task in tasks] + ["", figures, missed]
+    record += ["Commands:", ""] + [f"  {results[task[0]]['command']}" for task in tasks] + ["", figures, missed_rows]
     out.mkdir(parents=True, exist_ok=True)
     (ROOT / out / "crossings.rst").write_text("\n".join(record))
     print("\n".join(record))

@@ -4,15 +4,31 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "study/harvester.toml"
 
+LIMITS = "signoff/harvester.limits.toml"
+
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 RUN = re.compile(r"^(\w+) (\S+) ([^:]*): (.*)$")
-LIMIT = re.compile(r"\((at (?:least|most) [-+\d.e]+)\)")
+
+
+def limits():
+    """Return each row's bound from the locked table, as signoff words it."""
+    bounds = {}
+    with open(ROOT / LIMITS, "rb") as file:
+        for row in tomllib.load(file)["spec"]:
+            words = []
+            if "min" in row:
+                words.append(f"at least {row['min']:g}")
+            if "max" in row:
+                words.append(f"at most {row['max']:g}")
+            bounds[row["name"]] = f"{' and '.join(words)} {row.get('unit', '')}".strip()
+    return bounds
 
 
 def number(text):
@@ -30,12 +46,7 @@ def read_output(text):
     closing = ""
     for line in text.splitlines():
         if found := ROW.match(line):
-            limit = LIMIT.search(found.group(3))
-            rows[found.group(1)] = {
-                "status": found.group(2),
-                "text": found.group(3),
-                "limit": limit.group(1) if limit else "",
-            }
+            rows[found.group(1)] = {"status": found.group(2), "text": found.group(3)}
         elif line.startswith("Not a sign-off"):
             closing = line
         elif found := RUN.match(line):
@@ -54,6 +65,17 @@ def read_output(text):
     return runs, rows, closing
 
 
+def bench_notes(folder):
+    """Return what the benches said about settling or a void run, by run folder."""
+    notes = {}
+    for log in sorted(folder.glob("spec/*/*/run.log")):
+        said = [line.strip() for line in log.read_text(errors="replace").splitlines()
+                if "not settled" in line or line.startswith("measurement void")]
+        if said:
+            notes[log.parent.name] = said
+    return notes
+
+
 def simulate(name, bench, corner, at, out, schematic):
     """Run one signoff sim on one core and return what it printed."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
@@ -65,7 +87,7 @@ def simulate(name, bench, corner, at, out, schematic):
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
-    Path(ROOT / out).mkdir(parents=True, exist_ok=True)
+    (ROOT / out).mkdir(parents=True, exist_ok=True)
     (ROOT / out / "signoff.log").write_text(result.stdout + result.stderr)
     runs, rows, closing = read_output(result.stdout)
     return {
@@ -76,6 +98,7 @@ def simulate(name, bench, corner, at, out, schematic):
         "runs": runs,
         "rows": rows,
         "closing": closing,
+        "notes": bench_notes(ROOT / out),
         "error": "" if runs else (result.stdout + result.stderr).strip()[-2000:],
     }
 
@@ -105,13 +128,14 @@ def view(results):
     return views.pop() if len(views) == 1 else "unknown"
 
 
+def quoted(cells):
+    """Return one line of a csv-table."""
+    return ", ".join('"' + str(cell).replace('"', '""') + '"' for cell in cells)
+
+
 def table(header, lines):
-    """Return an RST list-table."""
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for line in [header] + lines:
-        text.append(f"   * - {line[0]}")
-        text += [f"     - {cell}" for cell in line[1:]]
-    return "\n".join(text) + "\n"
+    """Return an RST csv-table."""
+    return "\n".join([".. csv-table::", f"   :header: {quoted(header)}", ""] + [f"   {quoted(line)}" for line in lines]) + "\n"
 
 
 def shown(value, digits):

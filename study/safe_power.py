@@ -2,6 +2,7 @@
 """Safe input power sweep"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -10,22 +11,65 @@ from runs import ROOT, shown, simulate_all, table, view
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CELLS = [1.2, 1.5]
 GRID = [-4 + 0.5 * step for step in range(19)]
+EXTENSION = [-10 + 0.5 * step for step in range(12)]
 LIMIT = 1.98
+PAIRS = {
+    "m1_gate_vss_v": "M1 gate-vss",
+    "m1_gate_mid_v": "M1 gate-mid",
+    "m1_mid_vss_v": "M1 mid-vss",
+    "m2_gate_vbat_v": "M2 gate-vbat",
+    "m2_gate_mid_v": "M2 gate-mid",
+    "m2_mid_vbat_v": "M2 mid-vbat",
+}
 
 
-def rating(sweep):
-    """Return the safe power, its stress and the next step's stress.
+def rating(sweep, grid):
+    """Return the safe power and the first unsafe step.
 
     The safe power is the grid point below the first one whose stress exceeds
     the limit or has no figure, so a point past an unsafe one never counts.
     """
     safe = None
-    for power in GRID:
-        stress = sweep.get(power)
+    for power in grid:
+        stress = sweep.get(power, {}).get("stress_v")
         if stress is None or stress > LIMIT:
-            return safe, sweep.get(safe), power, stress
+            return safe, power
         safe = power
-    return safe, sweep.get(safe), None, None
+    return safe, None
+
+
+def worst_pair(figures):
+    """Name the terminal pair that sets the stress."""
+    found = [(figures.get(key), name) for key, name in PAIRS.items() if figures.get(key) is not None]
+    return max(found)[1] if found else ""
+
+
+def stress_at(sweep, power):
+    """Return the stress and its pair at one point, as table cells."""
+    figures = sweep.get(power, {})
+    if figures.get("stress_v") is None:
+        return [cell_text(sweep, power) if power in sweep else "none", ""]
+    return [shown(figures["stress_v"], 3), worst_pair(figures)]
+
+
+def collect(result):
+    """Return the figures of a sweep by input power, marking the runs that did not settle."""
+    sweep = {run["point"]["pin_dbm"]: dict(run["figures"]) for run in result["runs"]}
+    for folder, said in result["notes"].items():
+        found = re.search(r"pin_dbm_(-?[\d.]+)_", folder)
+        if found and float(found.group(1)) in sweep and any("not settled" in line for line in said):
+            sweep[float(found.group(1))]["settled"] = False
+    return sweep
+
+
+def cell_text(sweep, power):
+    """Return one point's stress for the full table."""
+    if power not in sweep:
+        return "not run"
+    figures = sweep[power]
+    if figures.get("stress_v") is None and figures.get("settled") is False:
+        return "not settled"
+    return shown(figures.get("stress_v"), 3)
 
 
 def main():
@@ -44,31 +88,42 @@ def main():
             tasks.append((name, "pce", corner, {"pin_dbm": GRID, "vdd": [cell]}, out / name, args.schematic))
     print(f"safe power: {len(tasks)} sweeps of {len(GRID)} points, {args.jobs} at a time", flush=True)
     results = simulate_all(args.jobs, tasks)
+    sweeps = {(corner, cell): collect(results[f"{corner}_{cell:g}v"]) for corner in CORNERS for cell in CELLS}
 
-    # Collect the stress of every point
-    sweeps = {}
-    for corner in CORNERS:
-        for cell in CELLS:
-            result = results[f"{corner}_{cell:g}v"]
-            sweeps[corner, cell] = {run["point"]["pin_dbm"]: run["figures"].get("stress_v") for run in result["runs"]}
+    # Extend the sweeps that are unsafe at the lowest point down to -10 dBm
+    grids = {key: GRID for key in sweeps}
+    extended = [key for key in sweeps if rating(sweeps[key], GRID)[0] is None]
+    more = []
+    for corner, cell in extended:
+        name = f"{corner}_{cell:g}v_extension"
+        more.append((name, "pce", corner, {"pin_dbm": EXTENSION, "vdd": [cell]}, out / name, args.schematic))
+    if more:
+        print(f"safe power: {len(more)} sweeps are unsafe at {GRID[0]:g} dBm, extending them to {EXTENSION[0]:g} dBm", flush=True)
+        results.update(simulate_all(args.jobs, more))
+        for corner, cell in extended:
+            sweeps[corner, cell].update(collect(results[f"{corner}_{cell:g}v_extension"]))
+            grids[corner, cell] = EXTENSION + GRID
+    tasks += more
 
     # Rate each corner and cell voltage
     lines = []
     for corner in CORNERS:
         for cell in CELLS:
-            safe, stress, above, above_stress = rating(sweeps[corner, cell])
-            lines.append([
-                corner, f"{cell:g}",
-                "below -4" if safe is None else f"{safe:g}",
-                shown(stress, 3),
-                "none" if above is None else f"{above:g}",
-                shown(above_stress, 3),
-            ])
-    rated = table(["Corner", "Cell (V)", "Safe power (dBm)", "Stress there (V)", "Next step (dBm)", "Stress there (V)"], lines)
+            grid = grids[corner, cell]
+            safe, above = rating(sweeps[corner, cell], grid)
+            lines.append(
+                [corner, f"{cell:g}", f"below {grid[0]:g}" if safe is None else f"{safe:g}"]
+                + stress_at(sweeps[corner, cell], safe)
+                + ["none" if above is None else f"{above:g}"]
+                + stress_at(sweeps[corner, cell], above)
+            )
+    header = ["Corner", "Cell (V)", "Safe power (dBm)", "Stress there (V)", "Pair", "Next step (dBm)", "Stress there (V)", "Pair"]
+    rated = table(header, lines)
 
     # Show every point
     header = ["Input (dBm)"] + [f"{corner} {cell:g} V" for corner in CORNERS for cell in CELLS]
-    lines = [[f"{power:g}"] + [shown(sweeps[corner, cell].get(power), 3) for corner in CORNERS for cell in CELLS] for power in GRID]
+    powers = sorted({power for sweep in sweeps.values() for power in sweep})
+    lines = [[f"{power:g}"] + [cell_text(sweeps[corner, cell], power) for corner in CORNERS for cell in CELLS] for power in powers]
     full = table(header, lines)
 
     # Write the tables and the commands

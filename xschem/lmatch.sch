@@ -20,7 +20,7 @@ C {devices/iopin.sym} -260 -180 0 0 {name=p1 lab=port}
 C {devices/iopin.sym} -260 -140 0 0 {name=p2 lab=rf}
 C {devices/iopin.sym} -260 -100 0 0 {name=p3 lab=vss}
 C {coil.sym} 0 -160 0 0 {name=L1
-l=38n
+l=31n
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -120 -160 0 0 {name=l1 sig_type=std_logic lab=port}

@@ -71,8 +71,8 @@ L=39
 MF=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -200 -790 0 0 {name=l1 sig_type=std_logic lab=rf}
-C {devices/lab_pin.sym} -200 -730 0 0 {name=l2 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} -200 -790 0 0 {name=l1 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} -200 -730 0 0 {name=l2 sig_type=std_logic lab=rf}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -760 0 0 {name=M1
 W=360
 L=0.35
@@ -114,8 +114,8 @@ L=22
 MF=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 700 -790 0 0 {name=l9 sig_type=std_logic lab=grf}
-C {devices/lab_pin.sym} 700 -730 0 0 {name=l10 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 700 -790 0 0 {name=l9 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 700 -730 0 0 {name=l10 sig_type=std_logic lab=grf}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -760 0 0 {name=CBN
 model=cap_mim_m3_1
 W=22
@@ -123,8 +123,8 @@ L=22
 MF=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 -790 0 0 {name=l11 sig_type=std_logic lab=grf}
-C {devices/lab_pin.sym} 900 -730 0 0 {name=l12 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 900 -790 0 0 {name=l11 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 900 -730 0 0 {name=l12 sig_type=std_logic lab=grf}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 -340 0 0 {name=RA
 L=6400
 model=res_high_po_0p35
