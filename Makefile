@@ -22,11 +22,11 @@ $(CELLS:%=netlist-%): netlist-%: xschem/%.sch xschem/%.sym
 	@test -s $(BUILD)/$*.spice || { echo "$(BUILD)/$*.spice is missing or empty" >&2; exit 1; }
 	@if grep "IS MISSING" $(BUILD)/$*.spice >&2; then echo "$(BUILD)/$*.spice lacks a symbol" >&2; exit 1; fi
 
-# Run the whole harvester at tt, 0 dBm, 1.2 V
-main: netlist
+# Run the whole harvester at tt, 0 dBm, 1.2 V, core extracted
+main: netlist layout
 	@rm -rf $(BUILD)/main
 	$(SIGNOFF) sim signoff/harvester.toml pce --corner tt --at pin_dbm=0 --at vdd=1.2 --samples 0 --out $(BUILD)/main > $(BUILD)/main.log 2>&1 || { cat $(BUILD)/main.log; exit 1; }
-	@$(PYTHON) -c 'import re, sys; line = next(l for l in open(sys.argv[1]) if l.startswith("pce tt")); figures = dict(re.findall(r"(\w+)=([-\w.+]+)", line)); print("harvester, schematic, tt, 0 dBm, 1.2 V cell: PCE %s %%, S11 %s dB, cell current %s uA" % (figures["pce_pct"], figures["s11_db"], figures["icell_ua"]))' $(BUILD)/main.log
+	@$(PYTHON) -c 'import re, sys; line = next(l for l in open(sys.argv[1]) if l.startswith("pce tt")); figures = dict(re.findall(r"(\w+)=([-\w.+]+)", line)); print("harvester, extracted core, tt, 0 dBm, 1.2 V cell: PCE %s %%, S11 %s dB, cell current %s uA" % (figures["pce_pct"], figures["s11_db"], figures["icell_ua"]))' $(BUILD)/main.log
 
 # Run the unit tests, then signoff on every configuration
 test: unit signoff
@@ -63,22 +63,25 @@ gate-current:
 STUDY := study/harvester.toml
 STUDY_JOBS ?= 2
 REFERENCE_CYCLES := 100000
+VIEW := $(if $(SCHEMATIC),_schematic,_extracted)
 
 .PHONY: safe-power crossings reference-typical reference-slow reference-slow-5dbm reference-slow-m8dbm
 
 # Sweep input power for the device stress rating
+# STOP_ABOVE=1 runs each sweep one point at a time and ends it above 1.98 V.
 safe-power: netlist
-	$(PYTHON) study/safe_power.py --jobs $(STUDY_JOBS) $(if $(SCHEMATIC),--schematic)
+	$(PYTHON) study/safe_power.py --jobs $(STUDY_JOBS) $(if $(SCHEMATIC),--schematic) $(if $(STOP_ABOVE),--stop-above) --out $(BUILD)/study_safe_power$(VIEW)
 
 # Run the short benches at the crossings
 crossings: netlist
-	$(PYTHON) study/crossings.py --jobs $(STUDY_JOBS) $(if $(SCHEMATIC),--schematic)
+	$(PYTHON) study/crossings.py --jobs $(STUDY_JOBS) $(if $(SCHEMATIC),--schematic) --out $(BUILD)/study_crossings$(VIEW)
 
 # Run the held pce bench, then the long reference without the gate hold, one core each
+# Both runs simulate the schematic, because an extracted 100,000-cycle run takes hours.
 define long_reference
-	-$(SIGNOFF) sim $(STUDY) pce --corner $(1) --at pin_dbm=$(2) --at vdd=$(3) --samples 0 -j 1 --out $(BUILD)/study_reference_$(4)_held > $(BUILD)/study_reference_$(4)_held.log 2>&1
+	-$(SIGNOFF) sim $(STUDY) pce --corner $(1) --at pin_dbm=$(2) --at vdd=$(3) --samples 0 -j 1 --schematic --out $(BUILD)/study_reference_$(4)_held > $(BUILD)/study_reference_$(4)_held.log 2>&1
 	@grep -h -E '^pce |not settled' $(BUILD)/study_reference_$(4)_held.log $(BUILD)/study_reference_$(4)_held/spec/pce/*/run.log
-	$(SIGNOFF) sim $(STUDY) reference --corner $(1) --at pin_dbm=$(2) --at vdd=$(3) --at cycles=$(REFERENCE_CYCLES) --samples 0 -j 1 --out $(BUILD)/study_reference_$(4) > $(BUILD)/study_reference_$(4).log 2>&1 || { cat $(BUILD)/study_reference_$(4).log; exit 1; }
+	$(SIGNOFF) sim $(STUDY) reference --corner $(1) --at pin_dbm=$(2) --at vdd=$(3) --at cycles=$(REFERENCE_CYCLES) --samples 0 -j 1 --schematic --out $(BUILD)/study_reference_$(4) > $(BUILD)/study_reference_$(4).log 2>&1 || { cat $(BUILD)/study_reference_$(4).log; exit 1; }
 	@grep -h -E '^(free_gate_pce_pct|gate_._offset_mv|drift_pct) =|settling at|not settled' $(BUILD)/study_reference_$(4)/spec/reference/*/run.log
 endef
 
@@ -107,6 +110,20 @@ layout:
 .PHONY: layout-png
 layout-png: layout
 	klayout -zz -r layout/layout_png.py -rd gds=$(BUILD)/rectifier_core.gds -rd png=doc/layout.png
+
+# Sweep L1 on the extracted core (outside CI)
+SWEEP_JOBS ?= 3
+MATCH_VALUES ?= 28n 31n 34n 38n
+.PHONY: match-sweep
+match-sweep: netlist layout
+	$(PYTHON) study/match_sweep.py $(MATCH_VALUES) --jobs $(SWEEP_JOBS)
+
+# Run the pin level study on the extracted core (outside CI)
+.PHONY: pins
+pins: netlist layout
+	@rm -rf $(BUILD)/pins
+	$(SIGNOFF) sim study/harvester.toml pins --corner tt,ss_cold,ff_hot --at pin_dbm=0,5 --at vdd=1.2,1.5 --samples 0 -j $(SWEEP_JOBS) --out $(BUILD)/pins > $(BUILD)/pins.log 2>&1 || { cat $(BUILD)/pins.log; exit 1; }
+	@grep '^pins ' $(BUILD)/pins.log
 
 clean:
 	rm -rf $(BUILD)

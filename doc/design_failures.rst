@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each note gives a failure met while building the first cut, its cause and its
-fix. Figures are from the schematic, in the run named.
+Each note gives a failure met while building the harvester, its cause and its
+fix. Figures are from the schematic unless the note says extracted, in the
+run named.
 
 RF loss in the gate feed resistors
 ----------------------------------
@@ -36,8 +37,10 @@ xschem default area of 1e12 is also wrong under the models' scale of 1e-6: at
 with the kit's area terms (js, cj, mj, pb, n), and areas in square microns.
 For the n-well over the substrate at 460 um2, the plain card reads 0.302 pA at
 0.3 V of reverse bias against the kit card's 0.302 pA, and 5.3 uA at 0.6 V
-forward against 3.3 uA (operating points of both cards in one deck). The
-sidewall terms are left out until the wells are drawn.
+forward against 3.3 uA (operating points of both cards in one deck). Now
+that the core is drawn, the cards sit in spice/harvester.spice with the drawn
+areas and perimeters (doc/layout.rst) and the kit's sidewall term jsw, and
+with no capacitance, because the extraction carries the well capacitance.
 
 A sweep that changed the wrong length
 -------------------------------------
@@ -153,7 +156,7 @@ schematic):
      - Stress, ss_cold 5 dBm 1.5 V
      - PCE tt 0 dBm
      - PCE tt -8 dBm
-   * - committed core (L1 38 nH, L2 29 nH)
+   * - first-cut core (L1 38 nH, L2 29 nH)
      - 2.52 V
      - 52.3%
      - 24.9%
@@ -230,13 +233,18 @@ power for each cell voltage and corner instead.
 mid beyond the rails
 --------------------
 
-mid goes 0.39 V below vss and 0.45 V above vbat at tt, 0 dBm, 1.2 V, and up
-to 0.72 V below vss and 0.60 V above vbat at 5 dBm. Beyond about 0.5 V that
+mid goes 0.37 V below vss and 0.43 V above vbat at tt, 0 dBm, 1.2 V, and up
+to 0.70 V below vss and 0.64 V above vbat at 5 dBm (``make pins``, twelve
+points at 0 and 5 dBm, extracted core). Beyond about 0.5 V that
 forward-biases M1's n-well over the substrate and M2's p-well over its deep
 n-well, which in silicon injects carriers into the substrate through the
 parasitic bipolars. The simulated junctions carry that current as a plain
-diode. Fix: none yet; the same drops that set the stress set this, and the
-item is pending as substrate_injection.
+diode. The drawn core puts an n-well collector ring at vss between M1's
+n-well and M2's deep n-well (doc/layout.rst), so electrons that M1's n-well
+injects are collected from vss rather than from the cell, but no simulation
+here models that lateral current. Fix: none in the circuit; the same drops
+that set the stress set this, and the item is pending as
+substrate_injection.
 
 Gate time constant
 ------------------
@@ -262,5 +270,68 @@ each gate node (see Gate drift after the hold is released) flows through
 about 5 Mohm, so a free gate in simulation settles away from the operating
 point that the circuit keeps in exact arithmetic. The reference does not
 settle to the 2 mV test, and this record says so; the held bench is the
-figure of record. The second reference point of
-the plan (ss_cold, 5 dBm, 1.5 V) has not been run.
+figure of record. The reference runs at ss_cold, 5 dBm, 1.5 V and at
+ss_cold, -8 dBm, 1.2 V are recorded in doc/studies.rst.
+
+Release step of the gate hold
+-----------------------------
+
+Once the core was drawn, the pce bench printed no figure at -8 dBm at any
+corner: its drift test read 0.6 to 2.3% against 0.5% (crossings and
+``make reference-slow-m8dbm``, schematic, and ``signoff sim`` of the pce bench
+on the extracted core). Cause: the hold sensed each gate through one 10 kohm,
+1 pF low-pass, which let about 2% of the gate swing through its 20 kohm
+output. That small RF load lowered the cell current by about 0.2 uA while the
+hold acted, so the release alone moved the current between the two windows
+(``study/release_step.py`` shows it). Fix: the hold senses through two such
+sections, which pass about 0.03% of the swing. The drift at ss_cold, -8 dBm,
+1.2 V fell to 0.04% on the extracted core, and the figures at 0 dBm did not
+move (57.35% at tt before and after, extracted).
+
+Match detuned by the extracted core
+-----------------------------------
+
+With L1 at 38 nH, sized on the schematic with estimated wire loads, the
+extracted core read 45.7% and -6.3 dB at tt, 0 dBm, and -5.5 dB at ff_hot,
+which misses the -8 dB and -6 dB S11 rows (``signoff run
+signoff/rectifier_core.toml``, extracted). Cause: the extraction finds more
+capacitance on mid and on the gates than the estimates (mid to vss about
+74 fF, plus each MIM's met4 over met3), which moves the resonance of the
+match. Fix: L1 of 31 nH, chosen from ``make match-sweep`` (extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - L1
+     - tt, 0 dBm, 1.2 V
+     - ss_cold, 0 dBm, 1.2 V
+     - ff_hot, 0 dBm, 1.5 V
+     - ss_cold, -8 dBm, 1.2 V
+   * - 28 nH
+     - 60.2%, -20.2 dB
+     - 58.4%, -22.6 dB
+     - 63.3%, -20.0 dB
+     - 1.7 uA (1.3%)
+   * - 31 nH
+     - 57.4%, -12.9 dB
+     - 55.8%, -13.7 dB
+     - 59.6%, -12.2 dB
+     - 12.6 uA (9.6%)
+   * - 34 nH
+     - 53.0%, -9.2 dB
+     - 51.5%, -9.6 dB
+     - 53.8%, -8.4 dB
+     - 15.6 uA (11.8%)
+   * - 38 nH
+     - 45.7%, -6.3 dB
+     - 44.1%, -6.4 dB
+     - 44.4%, -5.5 dB
+     - 3.3 uA (2.5%)
+
+Each cell gives PCE and S11 at 0 dBm, and the cell current at -8 dBm. Below
+31 nH the 0 dBm figures still rise, but the charge at ss_cold, -8 dBm falls
+towards zero, and above 34 nH both fall. 31 nH keeps S11 at -12 dB or better
+at 0 dBm (the design targets are -12 dB at tt and -10 dB at the corners) and
+12.6 uA of charge at ss_cold, -8 dBm. Note that the better match also raises
+the swing at 5 dBm, so the stress grows (design_failures.rst, Device stress
+at 5 dBm).

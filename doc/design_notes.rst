@@ -42,7 +42,7 @@ shared divider (RA, RB, RC) from vbias. Both bodies sit at mid.
      - 2000 um each, 200 um at the gate in 20 sections
      - keep the RF off the taps; one resistor end per gate
    * - L1, C1
-     - 38 nH (board), 2 x 2 um MIM
+     - 31 nH (board), 2 x 2 um MIM
      - rf over the cell at -8 dBm, S11 under -8 dB at 0 dBm
    * - L2
      - 29 nH (board)
@@ -113,11 +113,14 @@ Match
 
 The match was sized from the -8 dBm row first: L1 runs from the port to rf,
 and the core's own capacitance is the shunt element, so C1 is left at a
-2 x 2 um trim site. L1 of 40 nH charged at -8 dBm but left S11 at -8.1 dB at
-tt, 0 dBm, against the -8 dB limit. At 38 nH the harvester charges the cell
-with 32.8 uA at -8 dBm (24.9% at tt, 20.5% at ss_cold) and reads -9.6 dB at
-tt, 0 dBm, and -8.3 dB at ff_hot, whose limit is -6 dB (pce bench, schematic,
-``signoff sim signoff/harvester.toml pce --corner CORNER --samples 0``).
+2 x 2 um trim site. On the first-cut schematic, with estimated wire loads,
+L1 of 38 nH charged the cell with 32.8 uA at -8 dBm and read -9.6 dB at tt,
+0 dBm (pce bench, schematic). The drawn core carries more capacitance on mid
+and on the gates than those estimates, so the match was sized again on the
+extracted core with ``make match-sweep``, and L1 is now 31 nH
+(design_failures.rst, Match detuned by the extracted core). Note that the
+schematic alone, now without wire loads, is no longer matched by this L1 at
+-8 dBm: sign-off figures come from the extracted core.
 
 Gate capacitance and gate-path loss
 -----------------------------------

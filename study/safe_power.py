@@ -6,7 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-from runs import ROOT, shown, simulate_all, table, view
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+
+from runs import ROOT, shown, simulate, simulate_all, table, view
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CELLS = [1.2, 1.5]
@@ -72,13 +75,78 @@ def cell_text(sweep, power):
     return shown(figures.get("stress_v"), 3)
 
 
+def unsafe(result):
+    """Tell whether the one point of a run exceeds the limit or has no stress figure."""
+    stress = result["runs"][0]["figures"].get("stress_v") if result["runs"] else None
+    return stress is None or stress > LIMIT
+
+
+def upward(name, corner, cell, grid, out, schematic):
+    """Run a sweep one point at a time from the bottom, stopping at the first unsafe point."""
+    found = {"name": name, "commands": [], "seconds": 0.0, "runs": [], "notes": {}, "closing": "", "error": "", "returncode": 0}
+    for power in grid:
+        result = simulate(f"{name} {power:g} dBm", "pce", corner, {"pin_dbm": [power], "vdd": [cell]}, out / f"{name}_{power:g}dbm", schematic)
+        found["commands"].append(result["command"])
+        found["seconds"] += result["seconds"]
+        found["runs"] += result["runs"]
+        found["notes"].update(result["notes"])
+        found["closing"] = result["closing"] or found["closing"]
+        if not result["runs"]:
+            found["error"] = result["error"]
+            found["returncode"] = result["returncode"]
+        print(f"  {name} {power:g} dBm: stress {shown(result['runs'][0]['figures'].get('stress_v') if result['runs'] else None, 3)} V", flush=True)
+        if unsafe(result):
+            return found, power == grid[0]
+    return found, False
+
+
+def sweep_upward(name, corner, cell, out, schematic):
+    """Sweep the grid upward, and the extension below it where the grid starts unsafe."""
+    found, first_unsafe = upward(name, corner, cell, GRID, out, schematic)
+    if first_unsafe:
+        print(f"  {name} is unsafe at {GRID[0]:g} dBm, extending to {EXTENSION[0]:g} dBm", flush=True)
+        below, _ = upward(name, corner, cell, EXTENSION, out, schematic)
+        for key in ("commands", "runs"):
+            found[key] = below[key] + found[key]
+        found["seconds"] += below["seconds"]
+        found["notes"].update(below["notes"])
+        found["error"] = found["error"] or below["error"]
+    return found
+
+
+def main_upward(args, out):
+    """Rate every corner and cell voltage from upward sweeps that stop early."""
+    start = time.monotonic()
+    results = {}
+    print(f"safe power: {len(CORNERS) * len(CELLS)} upward sweeps, {args.jobs} at a time", flush=True)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        pending = {pool.submit(sweep_upward, f"{corner}_{cell:g}v", corner, cell, out, args.schematic): (corner, cell)
+                   for cell in CELLS for corner in CORNERS}
+        for done in as_completed(pending):
+            result = done.result()
+            results[result["name"]] = result
+            print(f"safe power: {result['name']} done, {len(result['commands'])} points in {result['seconds']:.0f} s", flush=True)
+    print(f"safe power: all sweeps done in {(time.monotonic() - start) / 60:.0f} min of wall time", flush=True)
+    return results
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="concurrent single-core runs")
     parser.add_argument("--schematic", action="store_true", help="simulate the core's schematic even where it has a layout")
     parser.add_argument("--out", default="build/study_safe_power")
+    parser.add_argument("--stop-above", action="store_true",
+                        help="run each sweep upward one point at a time and stop at its first point above the limit")
     args = parser.parse_args()
     out = Path(args.out)
+
+    # Sweep upward and stop early
+    if args.stop_above:
+        results = main_upward(args, out)
+        sweeps = {(corner, cell): collect(results[f"{corner}_{cell:g}v"]) for corner in CORNERS for cell in CELLS}
+        grids = {key: (EXTENSION + GRID if min(sweeps[key], default=GRID[0]) < GRID[0] else GRID) for key in sweeps}
+        commands = [command for result in results.values() for command in result["commands"]]
+        return report(args, out, results, sweeps, grids, commands, "points, each run on its own and stopped early")
 
     # Sweep each corner and cell voltage
     tasks = []
@@ -104,7 +172,12 @@ def main():
             sweeps[corner, cell].update(collect(results[f"{corner}_{cell:g}v_extension"]))
             grids[corner, cell] = EXTENSION + GRID
     tasks += more
+    commands = [results[task[0]]["command"] for task in tasks]
+    return report(args, out, results, sweeps, grids, commands, "sweeps")
 
+
+def report(args, out, results, sweeps, grids, commands, unit):
+    """Rate each sweep, print the tables and write them with the commands."""
     # Rate each corner and cell voltage
     lines = []
     for corner in CORNERS:
@@ -128,14 +201,14 @@ def main():
 
     # Write the tables and the commands
     seconds = sum(result["seconds"] for result in results.values())
-    record = [f"View: {view(results)}", f"Core time: {seconds / 60:.0f} min over {len(tasks)} sweeps", ""]
-    record += ["Commands:", ""] + [f"  {results[task[0]]['command']}" for task in tasks] + ["", rated, full]
+    record = [f"View: {view(results)}", f"Core time: {seconds / 60:.0f} min over {len(commands)} {unit}", ""]
+    record += ["Commands:", ""] + [f"  {command}" for command in commands] + ["", rated, full]
     out.mkdir(parents=True, exist_ok=True)
     (ROOT / out / "safe_power.rst").write_text("\n".join(record))
     print("\n".join(record))
     print(f"safe power: tables in {out / 'safe_power.rst'}")
 
-    failed = [name for name, result in results.items() if not result["runs"]]
+    failed = [name for name, result in results.items() if not result["runs"] or result["error"]]
     if failed:
         print(f"safe power: no figures from {', '.join(failed)}", file=sys.stderr)
         return 1

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {L-match} -300 -300 0 0 0.5 0.5 {}
-T {L1: 38 nH board coil. A match near 400 ohm
-at 0 dBm that still lifts rf over the cell at
--8 dBm. 42 nH charges more at -8 dBm and costs
-the 0 dBm match.
+T {L1: 31 nH board coil, sized on the
+extracted core. 28 nH matches 0 dBm better
+but leaves almost no charge at ss_cold,
+-8 dBm; 34 nH and more detune 0 dBm.
 C1: 2 x 2 um, a trim site only. The core's
 gate branch and the rf pad already exceed the
 shunt capacitance that the match needs.} -80 20 0 0 0.2 0.2 {}

@@ -14,15 +14,16 @@ T {M1: L 0.35 um, the
 specification's least PMOS
 length. W 360 um in 36
 fingers of 10 um keeps mid
-within 0.43 V of vss at
+within 0.37 V of vss at
 0 dBm. About 1.2 pF of gate.} 0 -690 0 0 0.2 0.2 {}
 T {M2: L 0.25 um, longer than
 the least 0.15 um, halves the
 RF-off stack leakage at ff_hot.
 W 60 um in 6 fingers, a sixth
 of M1, gives about M1's drop:
-mid 0.54 V over vbat against
-0.43 V under vss at 0 dBm.} 300 -690 0 0 0.2 0.2 {}
+mid 0.43 V over vbat against
+0.37 V under vss at 0 dBm (tt,
+extracted core).} 300 -690 0 0 0.2 0.2 {}
 T {Gate DC blocks} 620 -900 0 0 0.3 0.3 {}
 T {CBP, CBN: 1 pF each. With
 the gate capacitance they set
@@ -37,14 +38,14 @@ turns on the RF-off stack at
 ff_hot, because both bodies
 sit at mid.} 760 -260 0 0 0.2 0.2 {}
 T {Operating values} -760 -440 0 0 0.3 0.3 {}
-T {tt, 0 dBm, 1.2 V cell, schematic,
-held pce bench, last 100 cycles.
+T {tt, 0 dBm, 1.2 V cell, extracted core,
+held pce bench (make pins), last 100 cycles.
 tapn 0.609 V, tapp 0.591 V, equal
 to their operating points.
-Bias current 92.8 nA.
+Bias current 91.8 nA.
 Amplitude, half of peak to peak:
-gate_n 1.37 V, gate_p 1.27 V,
-rf 1.05 V for reference.
+gate_n 1.45 V, gate_p 1.30 V,
+rf 0.98 V for reference.
 Gate DC stays at its tap level.} -760 -380 0 0 0.2 0.2 {}
 T {Gate feed resistors} -280 -60 0 0 0.3 0.3 {}
 T {RGN, RGP: 2 Mohm each, so the RF at a gate never reaches the divider

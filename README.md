@@ -73,27 +73,26 @@ that everything that failed is on the pending list.
 
 | Pin | Of | Direction | Min (V) | Max (V) | Function |
 |---|---|---|---|---|---|
-| port | harvester | input | -0.84 | 0.85 | 50 ohm side of L1 |
+| port | harvester | input | -0.80 | 0.81 | 50 ohm side of L1 |
 | vbat | harvester, core | inout | 1.20 | 1.50 | cell positive terminal, rectifier output, deep n-well |
 | vbias | harvester, core | input | 1.20 | 1.50 | top of the gate divider, tied to vbat in use |
 | vss | harvester, core | ground | 0 | 0 | cell negative terminal, substrate, the reference for every level here |
-| rf | core, pad | input | -1.37 | 1.35 | RF after the match, coupled to mid by CR |
-| grf | core, pad | input | -1.83 | 1.94 | gate drive from L2, coupled to the gates by CBP and CBN |
-| gate_p | core | inout | -0.83 | 2.44 | M1 gate |
-| gate_n | core | inout | -1.00 | 2.58 | M2 gate |
-| mid | core | inout | -0.79 | 2.16 | rectifier middle node and both bodies |
+| rf | core, pad | input | -1.28 | 1.29 | RF after the match, coupled to mid by CR |
+| grf | core, pad | input | -2.01 | 2.15 | gate drive from L2, coupled to the gates by CBP and CBN |
+| gate_p | core | inout | -0.91 | 2.46 | M1 gate |
+| gate_n | core | inout | -1.14 | 2.75 | M2 gate |
+| mid | core | inout | -0.70 | 2.08 | rectifier middle node and both bodies |
 
 Min and Max are the extremes over whole pce runs, RF turn-on and the gate
 hold included, at 0 and 5 dBm, with a 1.2 and a 1.5 V cell, at tt, ss_cold
-and ff_hot (twelve runs, schematic), rounded outward. They come from a copy
-of bench/pce.sp that also prints vecmin and vecmax of each net, run with
-`signoff sim CONFIG pce --corner tt,ss_cold,ff_hot --at pin_dbm=0,5 --at
-vdd=1.2,1.5 --samples 0`, where CONFIG is a copy of signoff/harvester.toml
-whose pce bench is that deck. The cell sets vbat and vbias. Every other
-extreme is reached at 5 dBm, most of them at ss_cold or ff_hot with a 1.5 V
-cell, and inputs below 0 dBm were not run for this table. At those levels the
-gate pairs pass the 1.98 V rating of the 1.8 V devices, which is the stress
-row that stays unmet (doc/design_failures.rst, Device stress at 5 dBm).
+and ff_hot (twelve runs of `make pins`, extracted core, L1 of 31 nH), rounded
+outward. `make pins` runs bench/pins.sp, the pce bench with each net's
+extremes printed, through study/harvester.toml. The cell sets vbat and vbias.
+Every other extreme is reached at 5 dBm, most of them at ss_cold or ff_hot
+with a 1.5 V cell. Inputs below 0 dBm were not run for this table. At those
+levels the gate pairs pass the 1.98 V rating of the 1.8 V devices, which is
+the stress row that stays unmet (doc/design_failures.rst, Device stress at
+5 dBm).
 
 rf and grf swing below vss, so in the tag chip they need analog pads without
 a diode to vss. The top level loads each with 0.2 pF of estimated pad
