@@ -65,7 +65,7 @@ STUDY_JOBS ?= 2
 REFERENCE_CYCLES := 100000
 VIEW := $(if $(SCHEMATIC),_schematic,_extracted)
 
-.PHONY: safe-power crossings reference-typical reference-slow reference-slow-5dbm reference-slow-m8dbm
+.PHONY: safe-power crossings reference-typical reference-slow reference-slow-5dbm reference-slow-m8dbm reference-slow-m8dbm-extracted
 
 # Sweep input power for the device stress rating
 # STOP_ABOVE=1 runs each sweep one point at a time and ends it above 1.98 V.
@@ -95,6 +95,12 @@ reference-slow-5dbm: netlist
 
 reference-slow-m8dbm: netlist
 	$(call long_reference,ss_cold,-8,1.2,m8dbm)
+
+# Run the -8 dBm reference on the extracted core, 40,000 cycles, one core
+# L1 is sized on the extracted core, so the schematic no longer charges here.
+reference-slow-m8dbm-extracted: netlist layout
+	$(SIGNOFF) sim $(STUDY) reference --corner ss_cold --at pin_dbm=-8 --at vdd=1.2 --at cycles=40000 --samples 0 -j 1 --out $(BUILD)/study_reference_m8dbm_extracted > $(BUILD)/study_reference_m8dbm_extracted.log 2>&1 || { cat $(BUILD)/study_reference_m8dbm_extracted.log; exit 1; }
+	@grep -h -E '^(free_gate_pce_pct|gate_._offset_mv|drift_pct) =|settling at|not settled' $(BUILD)/study_reference_m8dbm_extracted/spec/reference/*/run.log
 
 # Draw the rectifier core in Magic and write build/rectifier_core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -18,7 +18,7 @@ STEP = re.compile(r"release step: held (\S+) A, released (\S+) A, available (\S+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="a pce run folder that signoff sim wrote (spec/pce/POINT)")
-    parser.add_argument("--sense", help="capacitance of the hold's sense low-pass in place of 1p, such as 10p")
+    parser.add_argument("--sense", help="capacitance of the last section of the hold's sense low-pass in place of 1p, such as 10p")
     parser.add_argument("--keep-hold", action="store_true", help="never release the gate hold")
     parser.add_argument("--out", default="build/study_release")
     args = parser.parse_args()
