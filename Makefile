@@ -32,6 +32,8 @@ main: netlist layout
 test: unit signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	@echo "Device stress row as measured (it stands open, see signoff/pending):"
+	@grep 'Largest voltage across two terminals' $(BUILD)/signoff/harvester/spec/table.md || { echo "the spec table has no stress row" >&2; exit 1; }
 
 unit: netlist
 	$(PYTHON) tests/check_netlist.py

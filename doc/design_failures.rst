@@ -222,9 +222,12 @@ Result. No lever met the row without losing another, as the analysis
 predicts: the gate excursion must stay within 1.98 - vbat/2, rf must reach
 (vbat + both drops)/2, and the gate drive must stay near 1.35 times rf for
 the -8 dBm row. stress_5dbm is out of reach with 1.8 V rectifier devices in
-this doubler. It stays printed as unmet with its best figure, 2.52 V for the
-committed core at ss_cold, 5 dBm, 1.5 V (2.50 V on the current schematic), and
-the locked table records the attempts. The gate drive is unchanged. What
+this doubler. It stays printed as unmet with its figure: 2.52 V for the
+first-cut core at ss_cold, 5 dBm, 1.5 V (schematic), and 2.64 V for the drawn
+core with L1 of 31 nH (``signoff run signoff/harvester.toml``, extracted),
+because the retuned match passes more swing (Match detuned by the extracted
+core). The best of the recorded attempts is 2.38 V. The locked table records
+the attempts. The gate drive is unchanged. What
 could close the row later is a gate gain that falls with input power. That
 needs a loop whose stability and start-up must be shown, and it must meet D1
 to D3 of design_review.rst. Until then the datasheet rates the safe input

@@ -8,8 +8,9 @@ test or run that covers it. Findings R1 to R10 come from the first review and
 S1 to S3 from that further set. Findings D1 to D7 come from the second
 round, a review of the plan as revised after the first cut, and have a table
 of their own. Where the fix is not built yet, the item is on
-``signoff/pending``. Figures are from the schematic, in the last ``signoff
-run signoff/harvester.toml`` unless the row names another run.
+``signoff/pending``. Figures are from the extracted core, in the last
+``signoff run signoff/harvester.toml``, unless the row names another run or
+view.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +42,7 @@ run signoff/harvester.toml`` unless the row names another run.
      - serious
      - Confirmed: 0.19 V of separation drained 2.6 uA at ff_hot, 1.5 V. The
        taps now sit 1.5% of vbias apart, and M2 is 0.25 um long.
-     - drain_rf_off (met, 315 nA at ff_hot)
+     - drain_rf_off (met, 318 nA at ff_hot)
    * - R3
      - The gates settle through megohms and picofarads over thousands of
        cycles, so a fixed short run reads an unsettled figure, and a failed
@@ -68,15 +69,18 @@ run signoff/harvester.toml`` unless the row names another run.
      - M1 has about 1.2 pF of gate and M2 about 0.2 pF, each behind a 1 pF
        DC block, and the core's own capacitance replaces most of C1. The gate
        path loss is inside the simulated PCE (Q of 50 in L2, sectioned feed
-       resistors), which reads 52.3% at tt. The loss is not broken out until
+       resistors), which reads 57.4% at tt. The loss is not broken out until
        the model exists.
      - pce_0dbm, s11 rows; model split (pending)
    * - R6
      - -8 dBm into 1.2 V with a match near 250 ohm: rf reaches only 0.56 V and
        no charge flows.
      - serious
-     - The match was sized at -8 dBm first. L1 of 38 nH charges the cell
-       with 20.5% at ss_cold and keeps S11 at -9.6 dB at tt, 0 dBm.
+     - The match was sized at -8 dBm first, and again on the extracted
+       core. L1 of 31 nH charges the cell with 12.6 uA at ss_cold, -8 dBm,
+       and keeps S11 at -12.9 dB at tt, 0 dBm. On the first-cut schematic,
+       L1 of 38 nH charged the cell with 20.5% at ss_cold and read -9.6 dB at
+       tt, 0 dBm.
      - charge_m8dbm (met at every corner); s11 rows
    * - R7
      - The kit's ESD pads clamp rf and grf, which swing below vss.
@@ -102,8 +106,10 @@ run signoff/harvester.toml`` unless the row names another run.
    * - R10
      - The diode and model benches cost more than one pce run.
      - minor
-     - Budgets per bench. A pce run of 1,000 cycles takes about 20 s of one
-       core, the diode bench about 45 s.
+     - Budgets per bench. A pce run of 1,000 cycles on the extracted core
+       takes 74 to 134 s of one core (15 s on the schematic), the diode bench
+       about twice that. The whole CI run is recorded in the closing record of
+       each landing.
      - CI time, recorded in the closing record of each landing
    * - S1
      - The gate feed resistors are RC lines at 915 MHz. Four resistor ends on
@@ -130,9 +136,11 @@ run signoff/harvester.toml`` unless the row names another run.
        models, which judges the schematic, so a release could pass without
        layout.
      - serious
-     - Not built yet. The extracted rows are listed on signoff/pending until
-       a kind analog configuration runs the drawn core.
-     - extracted_rows and layout (pending)
+     - The core is drawn, and signoff/harvester.toml simulates it extracted
+       in every row. signoff/rectifier_core.toml, of kind analog, holds DRC,
+       LVS and pce_0dbm_core on the drawn core.
+     - ``signoff run signoff/rectifier_core.toml`` (DRC and LVS clean,
+       55.5 to 57.4% at the three corners)
 
 Second round
 ------------
@@ -200,9 +208,10 @@ test is still being built name the test and give no outcome.
        between schematic and layout, which is a crash rather than a catch.
      - serious
      - Circuit faults patch parts that stay schematic (lmatch, the coils,
-       spice/harvester.spice). A divider slip becomes the layout fault, in
-       the layout script, caught with room by the RF-off drain or the bias
-       row.
+       spice/harvester.spice). The first one sets L1 to 3.1 nH for 31 nH,
+       which s11_0dbm_typical catches at FAULT_S11 against -8 dB. A divider
+       slip became the layout fault: the tapp strap drawn to the wrong RB
+       segment shorts the two taps, which LVS catches.
      - the faults check of both configurations (signoff/harvester.toml and
        signoff/rectifier_core.toml)
    * - D5
@@ -212,10 +221,15 @@ test is still being built name the test and give no outcome.
        a drift that slow.
      - minor
      - The hold is the settling method, checked by long reference runs
-       without it, outside CI: tt, 0 dBm, 1.2 V (run, 0.33 points from the
-       held bench, design_failures.rst), ss_cold, 5 dBm, 1.5 V and ss_cold,
-       -8 dBm, 1.2 V. The review's estimate of 18 minutes of CI does not
-       hold, because the first cut's whole CI takes 60 s on 8 cores.
+       without it, outside CI. On the schematic of the earlier design the
+       held bench read within 0.04 points of a 100,000-cycle free run at tt,
+       0 dBm and within 0.01 points at ss_cold, 5 dBm, 1.5 V. At ss_cold,
+       -8 dBm the held bench first printed no figure, because the hold's
+       release moved the cell current (design_failures.rst, Release step of
+       the gate hold); with the fix it reads within 0.012 points of the free
+       run on the schematic, and REFERENCE_EXTRACTED. The review's estimate
+       of 18 minutes of CI does not hold: the whole CI takes CI_TIME on
+       8 cores.
      - ``make reference``; doc/studies.rst, Long reference runs
    * - D6
      - ss_cold, -8 dBm. MIM bottom plates on rf and grf placed over the
@@ -225,7 +239,9 @@ test is still being built name the test and give no outcome.
        that loss.
      - minor
      - Keep the MIMs and every rf, grf or gate wire off the resistor array.
+       The drawn core does (doc/layout.rst, Floorplan).
      - doc/layout.rst (layout note); charge_m8dbm on the extracted core
+       (12.6 uA at ss_cold)
    * - D7
      - The crossing of passives against transistors used only tt
        transistors, so ss_cold never met low MIM and poly values, and the
@@ -233,5 +249,6 @@ test is still being built name the test and give no outcome.
      - minor
      - Add slow transistors with low passives and fast transistors with high
        passives, and rerun the crossings and the safe-input-power sweep on
-       the extracted core.
+       the extracted core. Done: every row but the out-of-reach stress row
+       holds at all nine crossings on the extracted core.
      - doc/studies.rst, Crossings and Safe input power

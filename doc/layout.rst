@@ -195,9 +195,9 @@ neighbouring source and drain strips out of mid.
 Results
 -------
 
-The figures below come from one ``signoff run`` (3 min 17 s on two cores)
-against a schematic netlist whose MIMs list their top plates first. The PCE
-rows use the pce bench (``bench/pce.sp``) at 0 dBm into a 1.2 V cell.
+The figures below come from ``signoff run signoff/rectifier_core.toml`` and
+``signoff run signoff/harvester.toml`` (the CI run), with L1 of 31 nH. The
+PCE rows use the pce bench (``bench/pce.sp``) at 0 dBm into a 1.2 V cell.
 
 .. list-table::
    :header-rows: 1
@@ -209,23 +209,24 @@ rows use the pce bench (``bench/pce.sp``) at 0 dBm into a 1.2 V cell.
    * - LVS
      - matched
    * - PCE (S11), extracted, tt
-     - 45.7 % (-6.3 dB)
+     - 57.4 % (-12.9 dB)
    * - PCE (S11), extracted, ss_cold
-     - 44.1 % (-6.4 dB)
+     - 55.8 % (-13.7 dB)
    * - PCE (S11), extracted, ff_hot
-     - 42.9 % (-5.5 dB)
+     - 55.5 % (-10.8 dB)
    * - PCE (S11), schematic, tt
-     - 53.8 % (-11.2 dB)
+     - 53.3 % (-10.3 dB)
    * - one extracted pce run at tt, one core
-     - 88 s and 101 s in two runs (the schematic run takes 15 s)
+     - 88 s and 101 s in two runs on an idle machine, 74 to 134 s while
+       other runs shared it (the schematic run takes 15 s)
    * - planted layout fault
      - caught by LVS
 
-The drop from the schematic comes mostly from the match, which was sized
-against smaller estimates of the loads that the extraction now finds. With
-the extracted capacitors on mid taken out, the tt figure rises to 50.4 %, and
-with those on the gates taken out, to 49.5 %. The match must be sized again against the extracted
-core.
+With L1 of 38 nH, sized on the schematic with estimated wire loads, the
+extracted core first read 45.7 % (-6.3 dB) at tt. The extraction finds more
+capacitance on mid and the gates than those estimates, so L1 was sized again
+on the extracted core (design_failures.rst, Match detuned by the extracted
+core).
 
 Making and checking the layout
 ------------------------------

@@ -24,37 +24,65 @@ to V).
 
 ## Results
 
-First cut, schematic only (xschem netlists of the leaf cells under the kit's
-models, no layout yet). Figures at tt come from `make` and from `signoff sim
-signoff/harvester.toml BENCH --corner CORNER`; the table is the one that the
-last `signoff run signoff/harvester.toml` printed, in
-build/signoff/harvester/spec/table.md.
+The rectifier core is drawn (layout/rectifier_core.tcl, doc/layout.rst),
+checked for DRC and LVS, extracted with capacitance and simulated in place of
+its schematic in every row. The match (L1, C1) and the coils stay schematic,
+because they are board parts and a trim site. The extracted figures below are
+the ones that the last `signoff run signoff/harvester.toml` printed in
+build/signoff/harvester/spec/table.md; the schematic column comes from
+`signoff sim signoff/harvester.toml pce --schematic` at the same points.
+Both views use L1 of 31 nH, sized on the extracted core.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| PCE, 0 dBm, 1.2 V | 40% or more (extracted) | 52.3% | 50.7% | 51.1% | met on the schematic; extraction pending |
-| PCE over the diode-tied rectifier, tt | 10 points or more | 35.4 points | | | met |
-| Net charge, -8 dBm, 1.2 V | above 0 | 32.8 uA | 27.1 uA | 32.9 uA | met |
-| S11, 0 dBm, 1.2 V | -8 dB or less at tt, -6 dB at every corner | -9.6 dB | -10.1 dB | -8.3 dB | met on the schematic |
-| Largest voltage across a device, 5 dBm | 1.98 V or less | 2.46 V | 2.52 V | 2.43 V | missed, pending |
-| Cell drain, RF off, 1.5 V | 500 nA or less at ff_hot | | | 315 nA | met |
-| Bias current, 1.5 V | 200 nA or less at tt | 116 nA | | | met |
+| PCE, 0 dBm, 1.2 V, extracted | 40% or more | 57.4% | 55.8% | 55.5% | met |
+| PCE, 0 dBm, 1.2 V, schematic | | 53.3% | 50.4% | 55.5% | for comparison |
+| PCE, 0 dBm, 1.2 V, 8 mismatch samples, extracted | 40% or more | 57.3 to 57.4% | | | met |
+| PCE over the diode-tied rectifier, extracted | 10 points or more | 48.9 points | | | met |
+| Net charge, -8 dBm, 1.2 V, extracted | above 0 | 17.9 uA | 12.6 uA | 22.6 uA | met |
+| Net charge, -8 dBm, 1.2 V, schematic | | -0.09 uA | -0.09 uA | -0.18 uA | no row; the schematic lacks the core's extracted capacitance |
+| Net charge, 0 and 5 dBm, 1.2 and 1.5 V, extracted | above 0 | 419 uA or more | 412 uA or more | 398 uA or more | met |
+| S11, 0 dBm, 1.2 V, extracted | -8 dB or less at tt, -6 dB at every corner | -12.9 dB | -13.7 dB | -10.8 dB | met |
+| S11, 0 dBm, 1.5 V, extracted | -6 dB or less | -15.7 dB | -16.9 dB | -12.2 dB | met |
+| Largest voltage across a device, 5 dBm, 1.5 V, extracted | 1.98 V or less | 2.59 V | 2.64 V | 2.58 V | out of reach, pending |
+| Cell drain, RF off, 1.5 V, extracted | 500 nA or less at ff_hot | | | 318 nA | met |
+| Bias current, 1.5 V, extracted | 200 nA or less at tt | 115 nA | | | met |
+| PCE, 0 dBm, 1.2 V, drawn core alone (signoff/rectifier_core.toml) | 40% or more | 57.4% | 55.8% | 55.5% | met, DRC and LVS clean |
 
-The model row and every row on the extracted core are not built yet. The
-open items, with their reasons, are in `signoff/pending`.
+The stretch figure (50% at tt, extracted) reads 57.4%. The device stress
+row is out of reach with 1.8 V rectifier devices in this doubler
+(doc/design_failures.rst, Device stress at 5 dBm), so the IP carries a
+rating instead. The model row is not built yet. The open items, with their
+reasons, are in `signoff/pending`.
+
+## Safe input power
+
+Above these input powers some terminal pair of M1 or M2 exceeds 1.98 V
+(`make safe-power`, extracted core, 0.5 dB steps, doc/studies.rst):
+
+| Cell | tt | ss_cold | ff_hot | Worst |
+|---|---|---|---|---|
+| 1.2 V | -1 dBm | -3.5 dBm | 0 dBm | -3.5 dBm |
+| 1.5 V | -8 dBm | -8.5 dBm | -7.5 dBm | -8.5 dBm |
+
+M2's gate to vbat sets every rating. Note that the main operating point,
+0 dBm into a 1.2 V cell, lies above the rating at tt and ss_cold: the
+largest pair there reads 2.01 V at tt and 2.08 V at ss_cold.
 
 ## Set-up
 
-The project needs ngspice, xschem, Python 3, the SKY130 kit under `$PDK_ROOT`
-(sky130A) and `signoff`, the project's sign-off tool. Two commands do the rest:
+The project needs ngspice, xschem, Magic, KLayout, Netgen, Python 3, the
+SKY130 kit under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off
+tool. Two commands do the rest:
 
 ```
-make            # netlists the schematics and runs the whole harvester at tt, 0 dBm, 1.2 V
+make            # netlists, draws the core and runs the whole harvester, core extracted, at tt, 0 dBm, 1.2 V
 make test       # the unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make` prints the efficiency, S11 and cell current of the main job. `make
-test` ends with the open items of `signoff/pending`. The last line of `signoff
+test` ends with the open items of `signoff/pending` and the measured stress
+row, which signoff leaves open. The last line of `signoff
 run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
@@ -65,9 +93,11 @@ that everything that failed is on the pending list.
 | xschem/ | leaf schematics and symbols: rectifier_core, lmatch, coil symbol |
 | spice/ | board coil model, top level `harvester` and the diode-tied reference `harvester_diode` |
 | bench/ | ngspice benches (pce, diode, idle, reference) and the shared measurement include |
-| tests/ | netlist check, measurement tests (tests/cases), planted fault (tests/faults) |
+| tests/ | netlist check, measurement tests (tests/cases), planted faults (tests/faults) |
 | signoff/ | configuration, locked limits, open items |
-| doc/ | design review, design notes, design failures |
+| layout/ | Magic Tcl script of the drawn core, layout picture script |
+| study/ | configuration and scripts of the studies outside CI |
+| doc/ | design review, design notes, design failures, layout note, studies |
 
 ## Pins
 
@@ -100,7 +130,19 @@ capacitance.
 
 ## Other commands
 
-- `make reference` runs the harvester at tt, 0 dBm, 1.2 V without the gate
-  hold for 50,000 cycles, about five gate time constants, on one core. It is
-  outside CI; its result is in doc/design_failures.rst.
-- `make netlist` netlists the schematics into build/.
+These run outside CI. Their results are recorded in doc/ with the commands
+that made them.
+
+| Command | What it does | Record |
+|---|---|---|
+| `make layout` | draws the core and writes build/rectifier_core.gds | doc/layout.rst |
+| `make layout-png` | redraws doc/layout.png | doc/layout.rst |
+| `make safe-power` | stress against input power, every corner and cell (`SCHEMATIC=1` for the schematic) | doc/studies.rst |
+| `make crossings` | the shortest benches at the crossings of the ranges | doc/studies.rst |
+| `make reference-typical`, `make reference-slow` | long runs without the gate hold, schematic | doc/studies.rst |
+| `make reference-slow-m8dbm-extracted` | the ss_cold, -8 dBm long run on the extracted core | doc/studies.rst |
+| `make match-sweep` | L1 against PCE, S11 and -8 dBm charge, extracted | doc/design_failures.rst |
+| `make pins` | pin extremes and amplitudes, extracted | Pins above |
+| `make gate-current` | mean gate current of the devices at two time steps | doc/design_failures.rst |
+| `make reference` | the first long run by hand at tt (kit models at tt only) | doc/design_failures.rst |
+| `make netlist` | netlists the schematics into build/ | |
