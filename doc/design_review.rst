@@ -209,8 +209,8 @@ test is still being built name the test and give no outcome.
      - serious
      - Circuit faults patch parts that stay schematic (lmatch, the coils,
        spice/harvester.spice). The first one sets L1 to 3.1 nH for 31 nH,
-       which s11_0dbm_typical catches at FAULT_S11 against -8 dB. A divider
-       slip became the layout fault: the tapp strap drawn to the wrong RB
+       which s11_0dbm_typical catches at -0.11 dB against -8 dB (tt,
+       extracted core). A divider slip became the layout fault: the tapp strap drawn to the wrong RB
        segment shorts the two taps, which LVS catches.
      - the faults check of both configurations (signoff/harvester.toml and
        signoff/rectifier_core.toml)
@@ -228,8 +228,8 @@ test is still being built name the test and give no outcome.
        release moved the cell current (design_failures.rst, Release step of
        the gate hold); with the fix it reads within 0.012 points of the free
        run on the schematic, and REFERENCE_EXTRACTED. The review's estimate
-       of 18 minutes of CI does not hold: the whole CI takes CI_TIME on
-       8 cores.
+       of 18 minutes of CI does not hold: the whole of .ci/run took
+       9 min 20 s on 8 cores.
      - ``make reference``; doc/studies.rst, Long reference runs
    * - D6
      - ss_cold, -8 dBm. MIM bottom plates on rf and grf placed over the
