@@ -84,17 +84,22 @@ of measure.inc and divides by the window.
      - 0
      - 0
    * - transient, step T/100, reltol 1e-5
-     - 1.18 nA
-     - -0.26 nA
+     - 1.08 nA
+     - -0.23 nA
    * - transient, step T/400, reltol 1e-5
      - 0.72 nA
      - -0.13 nA
    * - transient, step T/100, reltol 1e-6
-     - -0.04 nA
-     - -0.01 nA
+     - -0.08 nA
+     - -0.002 nA
 
-The mean gate current changes with the time step, and falls thirtyfold when
-reltol is ten times tighter, against a peak gate current of 2.8 mA in M1. It
+The mean gate current changes with the time step, and falls more than
+tenfold when reltol is ten times tighter, against a peak gate current of
+2.8 mA in M1. The deck's measurement (bench/gate_current.inc) reads known
+resistive loads to within 0.1 nA in tests/cases/gate_current_known.sp. That
+test first showed that its integrators, charged at the operating point,
+lost their resolution for any gate with a DC current. They now start at the
+transient, and the table above is from the deck so mended. It
 is numerical. The earlier figure of 22 nA that did not fall with the time step
 does not reproduce, and its deck is not in the project. Note that an average
 of the sampled gate current, rather than its integral, reads tens of nA of

@@ -165,7 +165,7 @@ fails the 2 mV test for a reason that is not settling. The drift is
 numerical. The kit's MOS models have no gate current (igcmod = igbmod = 0),
 the other parts on a gate node are linear, and ``make gate-current`` reads a
 mean gate current of the devices alone that changes with the time step and
-the tolerance (M1 1.18 nA at T/100 and 0.72 nA at T/400, -0.04 nA with reltol
+the tolerance (M1 1.08 nA at T/100 and 0.72 nA at T/400, -0.08 nA with reltol
 tightened to 1e-6, at ff, 70 C, with the gate swing of 0 dBm). The hold is
 valid for that reason, since it keeps each gate at the mean that the circuit
 holds in exact arithmetic. The record is in design_failures.rst (Gate drift
