@@ -227,7 +227,8 @@ test is still being built name the test and give no outcome.
        -8 dBm the held bench first printed no figure, because the hold's
        release moved the cell current (design_failures.rst, Release step of
        the gate hold); with the fix it reads within 0.012 points of the free
-       run on the schematic, and REFERENCE_EXTRACTED. The review's estimate
+       run on the schematic, and within 0.06 points of a 40,000-cycle free run
+       on the extracted core (doc/studies.rst). The review's estimate
        of 18 minutes of CI does not hold: the whole of .ci/run took
        9 min 20 s on 8 cores.
      - ``make reference``; doc/studies.rst, Long reference runs

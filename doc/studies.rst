@@ -31,7 +31,7 @@ Two designs appear in this record.
        its schematic with ``--schematic``, with the well junction cards of
        spice/harvester.spice at the drawn areas
      - crossings and safe input power, extracted and schematic; long
-       reference at ss_cold, -8 dBm, schematic
+       reference at ss_cold, -8 dBm, schematic and extracted
    * - superseded
      - 38 nH
      - one low-pass section of 10 kohm and 1 pF
@@ -519,6 +519,13 @@ Results
      - 0.012 points
      - 0.14, 0.08 mV
      - 14.2 min
+   * - ss_cold, -8 dBm, 1.2 V
+     - present, extracted
+     - 9.57% (drift 0.040%)
+     - 9.51% (40,000 cycles)
+     - 0.06 points
+     - -1.4, -3.9 mV
+     - 43 min
 
 The first three rows were run with ``make reference-typical``, ``make
 reference-slow-5dbm`` and ``make reference-slow-m8dbm`` on the superseded
@@ -543,8 +550,24 @@ drift 0.040%, 1.1 min) with ::
 
   signoff sim study/harvester.toml pce --corner ss_cold --at pin_dbm=-8 --at vdd=1.2 --samples 0 -j 1 --out build/study_reference_m8dbm_held_extracted
 
-A reference at a point where the present design charges the cell needs an
-extracted long run, which was not run.
+The last row is the reference at a point where the present design charges
+the cell, on the extracted core, with ``make
+reference-slow-m8dbm-extracted``, which runs ::
+
+  signoff sim study/harvester.toml reference --corner ss_cold --at pin_dbm=-8 --at vdd=1.2 --at cycles=40000 --samples 0 -j 1 --out build/study_reference_m8dbm_extracted
+
+It takes 40,000 cycles rather than 100,000, about 2.5 of the time constants
+seen on the schematic, because an extracted cycle costs six times a
+schematic one (43 min of one core, with other runs sharing the machine).
+The free gates start at their operating points, swing out by up to 7.6 mV
+(gate_n) and 16.8 mV (gate_p) within the first 6,000 cycles, and come back
+through them near 28,000 and 19,000 cycles. They end 1.4 and 3.9 mV below,
+which is the numerical drift of a free gate, so the reference's own gate
+test fails and it prints ``pce_pct`` as nan. Its efficiency falls from
+9.94% at 6,000 cycles to 9.51% at 40,000, by 0.007 points over the last
+2,000 cycles. It reads 0.06 points below the held bench, within the
+0.5-point aim. The reference runs at tt, 0 dBm and at ss_cold, 5 dBm were
+not repeated on the extracted core.
 
 The first long run, from ``make reference`` on an earlier schematic (with
 estimated wire loads in the core) at tt, 0 dBm, 1.2 V and 50,000 cycles,
