@@ -1,10 +1,11 @@
 Design notes
 ============
 
-These notes give the reasoning behind the first-cut sizes of the harvester.
-Every figure names the run that made it. All of them come from the schematic
-(xschem netlists of the leaf cells under the kit's models), none from a model
-or an extracted layout, since neither exists yet.
+These notes give the reasoning behind the sizes of the harvester. Every
+figure names the run that made it and says whether it comes from the
+schematic (xschem netlists of the leaf cells under the kit's models) or from
+the drawn core, extracted. No figure here comes from a model, which is not
+built yet.
 
 Circuit
 -------
@@ -52,10 +53,10 @@ Swing budget
 ------------
 
 The swing budget lists, for every terminal pair of M1 and M2, the largest
-voltage over a whole 5 dBm run including RF turn-on. The runs are
-``signoff sim signoff/harvester.toml pce --corner CORNER --at pin_dbm=5``
-at ss_cold and ff_hot, schematic. M1's source and body are both mid, and so
-are M2's, so six pairs cover both devices.
+voltage over a whole 5 dBm run including RF turn-on. The runs are those of
+``make pins`` at ss_cold and ff_hot (extracted core, L1 of 31 nH). M1's
+source and body are both mid, and so are M2's, so six pairs cover both
+devices.
 
 .. list-table::
    :header-rows: 1
@@ -66,35 +67,35 @@ are M2's, so six pairs cover both devices.
      - ff_hot, 1.2 V
      - ff_hot, 1.5 V
    * - M1 gate to drain (gate_p, vss)
-     - 2.14
-     - 2.44
-     - 2.09
-     - 2.41
+     - 2.15
+     - 2.45
+     - 2.10
+     - 2.45
    * - M1 gate to source (gate_p, mid)
-     - 0.70
-     - 0.73
-     - 0.71
-     - 0.75
+     - 0.78
+     - 0.82
+     - 0.80
+     - 0.86
    * - M1 drain to source (mid, vss)
-     - 1.73
-     - 1.99
-     - 1.80
-     - 2.05
-   * - M2 gate to drain (gate_n, vbat)
-     - 2.19
-     - 2.52
-     - 2.09
-     - 2.43
-   * - M2 gate to source (gate_n, mid)
-     - 0.89
-     - 0.92
-     - 0.92
-     - 0.98
-   * - M2 drain to source (mid, vbat)
-     - 1.92
-     - 2.19
      - 1.74
-     - 2.02
+     - 2.00
+     - 1.84
+     - 2.07
+   * - M2 gate to drain (gate_n, vbat)
+     - 2.30
+     - 2.64
+     - 2.23
+     - 2.58
+   * - M2 gate to source (gate_n, mid)
+     - 1.01
+     - 1.07
+     - 1.08
+     - 1.16
+   * - M2 drain to source (mid, vbat)
+     - 1.90
+     - 2.15
+     - 1.72
+     - 2.00
 
 The gate-source pairs are safe, because the gates follow mid in phase. The
 drain-source pairs are set by the doubler itself: mid swings from one
@@ -102,11 +103,12 @@ conduction drop below vss to one drop above vbat, so each device sees vbat
 plus a drop. At 5 dBm the drops are 0.5 to 0.7 V, so a 1.5 V cell cannot stay
 under 1.98 V unless both drops fall below 0.48 V. The gate-drain pairs are
 worse, because the gate swings beyond mid by the compensation. The largest
-pair is 2.52 V, M2's gate to drain at ss_cold and 1.5 V. At 0 dBm and 1.2 V
-the largest pair is 1.96 V at tt and 2.01 V at ss_cold. The levers tried
-since, and the analysis that puts the stress row out of reach with 1.8 V
-rectifier devices in this doubler, are in design_failures.rst (Device stress
-at 5 dBm).
+pair is 2.64 V, M2's gate to drain at ss_cold and 1.5 V. On the first-cut
+schematic (L1 38 nH, estimated wire loads) it was 2.52 V, and the retuned
+match passes more swing. At 0 dBm and 1.2 V the largest pair is 2.01 V at tt
+and 2.08 V at ss_cold (``make match-sweep``, extracted). The levers tried
+and the analysis that puts the stress row out of reach with 1.8 V rectifier
+devices in this doubler are in design_failures.rst (Device stress at 5 dBm).
 
 Match
 -----
@@ -127,13 +129,14 @@ Gate capacitance and gate-path loss
 
 M1 has about 1.2 pF of gate and M2 about 0.2 pF, each behind a 1 pF DC block.
 The L2 branch runs below its resonance with that load, so the gates follow
-mid in phase with a larger swing: 1.28 V of gate_p and 1.39 V of gate_n
-against 1.02 V of rf (half of peak to peak) at tt, 0 dBm, 1.2 V. In that run L2's series
-loss dissipates 17 uW, 1.7 points of the available 1 mW, inside the 5-point
-gate-path budget, and L1's dissipates 60 uW, 6.0 points, at its 6-point
-budget. (Measured as the mean of V squared over R across each coil's loss
-resistor over the last 100 cycles, in a copy of the signoff pce deck,
-schematic.) The RF loss in the sectioned feed resistors and in the gates
+mid in phase with a larger swing: 1.30 V of gate_p and 1.45 V of gate_n
+against 0.98 V of rf (half of peak to peak) at tt, 0 dBm, 1.2 V (``make
+pins``, extracted). On the first-cut schematic (L1 38 nH), L2's series loss
+dissipated 17 uW, 1.7 points of the available 1 mW, inside the 5-point
+gate-path budget, and L1's dissipated 60 uW, 6.0 points, at its 6-point
+budget (the mean of V squared over R across each coil's loss resistor over
+the last 100 cycles, in a copy of the signoff pce deck that is not kept).
+These losses were not measured again on the extracted core. The RF loss in the sectioned feed resistors and in the gates
 themselves is inside the simulated PCE but not yet broken out, which the
 model will do.
 
