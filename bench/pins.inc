@@ -2,7 +2,8 @@
 
 * Print the tap levels and each net's extremes and last swing
 * The deck saves rf, grf and the taps itself, before the measurement's
-* operating point. A net that was not saved prints nan.
+* operating point. A net that was not saved prints nan, and so does a swing
+* of the last window when the measurement found the run unsettled.
 .control
 foreach pins_name tapn tapp
   let pins_have = 0
@@ -33,7 +34,11 @@ foreach pins_name port rf grf mid gate_n gate_p
     let pins_half = (pins_top - pins_bottom)/2
     echo "{$pins_name}_min_v = $&pins_low"
     echo "{$pins_name}_max_v = $&pins_high"
-    echo "{$pins_name}_half_v = $&pins_half"
+    if settled_dut eq 1
+      echo "{$pins_name}_half_v = $&pins_half"
+    else
+      echo "{$pins_name}_half_v = nan"
+    end
   else
     echo "pins void: $pins_net was not saved"
     echo "{$pins_name}_min_v = nan"
