@@ -41,6 +41,10 @@ test: unit signoff
 unit: netlist
 	$(PYTHON) tests/check_netlist.py
 	$(PYTHON) tests/run_tests.py
+	$(PYTHON) tests/test_model.py
+	$(PYTHON) tests/test_datasheet_plots.py
+	@rm -rf $(BUILD)/datasheet && mkdir -p $(BUILD)/datasheet
+	$(PYTHON) study/datasheet_plots.py --sweep doc/sweep.csv --model doc/model_sweep.csv --out $(BUILD)/datasheet
 
 signoff: netlist layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
@@ -138,3 +142,20 @@ pins: netlist layout
 
 clean:
 	rm -rf $(BUILD)
+
+# Sweep input power at every corner and both cells, extracted core (outside CI)
+# signoff sim exits non-zero here because the stress row is open, so the
+# runs are judged by study/sweep.py, which writes doc/sweep.csv and, from the
+# model alone at the same corners, doc/model_sweep.csv.
+SWEEP_POWERS := -10,-7.5,-5,-2.5,0,2.5,5
+.PHONY: sweep
+sweep: netlist layout
+	@rm -rf $(BUILD)/sweep $(BUILD)/sweep_model
+	-$(SIGNOFF) sim study/harvester.toml pce --corner tt,ss_cold,ff_hot --at pin_dbm=$(SWEEP_POWERS) --at vdd=1.2,1.5 --samples 0 -j $(SWEEP_JOBS) --out $(BUILD)/sweep > $(BUILD)/sweep.log 2>&1
+	-$(SIGNOFF) sim study/harvester.toml model_curve --corner tt,ss_cold,ff_hot --at vdd=1.2,1.5 --samples 0 -j $(SWEEP_JOBS) --out $(BUILD)/sweep_model > $(BUILD)/sweep_model.log 2>&1
+	$(PYTHON) study/sweep.py $(BUILD)/sweep $(BUILD)/sweep_model --out doc
+
+# Redraw the datasheet plots from the recorded sweeps
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) study/datasheet_plots.py --sweep doc/sweep.csv --model doc/model_sweep.csv --out doc
