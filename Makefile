@@ -155,6 +155,12 @@ sweep: netlist layout
 	-$(SIGNOFF) sim study/harvester.toml model_curve --corner tt,ss_cold,ff_hot --at vdd=1.2,1.5 --samples 0 -j $(SWEEP_JOBS) --out $(BUILD)/sweep_model > $(BUILD)/sweep_model.log 2>&1
 	$(PYTHON) study/sweep.py $(BUILD)/sweep $(BUILD)/sweep_model --out doc
 
+# Fit an EKV law to M1's block simulation of the sweep (outside CI)
+.PHONY: compact-fit
+compact-fit:
+	$(PYTHON) study/compact_fit.py $(BUILD)/sweep_model/spec/model_curve/tt_vdd_1.2/blocks --vdd 1.2 --temp 27
+	$(PYTHON) study/compact_fit.py $(BUILD)/sweep_model/spec/model_curve/ss_cold_vdd_1.2/blocks --vdd 1.2 --temp 0
+
 # Redraw the datasheet plots from the recorded sweeps
 .PHONY: datasheet
 datasheet:

@@ -343,3 +343,32 @@ at 0 dBm (the design targets are -12 dB at tt and -10 dB at the corners) and
 12.6 uA of charge at ss_cold, -8 dBm. Note that the better match also raises
 the swing at 5 dBm, so the stress grows (design_failures.rst, Device stress
 at 5 dBm).
+
+Compact device law in the model
+-------------------------------
+
+The model first described M1 by an EKV law with body effect, fitted to its
+DC block simulation. Above 100 uA the fit missed the simulated current by a
+median of 18% at tt and 29% at ss_cold, and by 49% and 59% at the 90th
+percentile (``make compact-fit`` on the blocks of ``make sweep``). M1's body
+sits at mid, so it conducts with up to 0.7 V of forward body bias, where the
+square-root body effect of the law is poor. M2's junction extraction failed
+outright (a negative ideality factor on the most-off gate), so no M2 fit was
+kept. The fix was to use each device's simulated I-V surface itself, read
+bilinearly in asinh(I / 1 pA), as doc/model.rst describes.
+
+Model without harmonics
+-----------------------
+
+The first model took mid and the gates as pure sinusoids, as the reference's
+analysis does. The model curve of ``make sweep`` on that version read within
+1.5 points of the transistors at tt and ss_cold, but up to 8.5 points low at
+ff_hot, 1.2 V, from -7.5 to -2.5 dBm, with 6 to 11 points in reverse leakage.
+Its S11 agreed there within 0.3 dB, so the accepted power was right and the
+conversion was not. The conduction pulses put 2nd and 3rd harmonics of
+about 8% of the carrier on mid, and the charge balance, which weighs the
+exponential ends of the device currents, sets a different DC level at mid
+once they are included. The fix was a harmonic balance over the carrier and
+two harmonics, with the network's response at 2 f0 and 3 f0 from the same AC
+block deck. The largest ff_hot error fell to 3.7 points, and the reverse
+leakage at tt, 0 dBm from 0.8 to under 0.01 points.

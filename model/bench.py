@@ -18,7 +18,7 @@ from model.harvester import Harvester, DeviceLaw, Network, ModelError, loss_tota
 ROOT = blocks.ROOT
 PCE_DECK = os.path.join(ROOT, "bench", "pce.sp")
 SWEEP_DBM = (-10.0, -7.5, -5.0, -2.5, 0.0, 2.5, 5.0)
-LOSSES = ("reflection", "l1", "gate_path", "conduction", "reverse", "bias")
+LOSSES = ("reflection", "harmonics", "l1", "gate_path", "conduction", "reverse", "bias")
 
 
 class BenchError(Exception):
@@ -40,13 +40,14 @@ def build_model(folder, vdd):
     m2 = DeviceLaw(gate, mid, current)
     operating, response = blocks.read_network(os.path.join(folder, "network_ac.log"))
 
-    # Carrier responses to port, rf and mid drives
-    def row(name, sign=1):
-        return [sign * response[(node, 0, name)] for node in blocks.NODES]
+    # Responses to port, rf and mid drives at each harmonic
+    def rows(name, sign=1):
+        return [np.array([sign * response[(node, order, name)] for node in blocks.NODES])
+                for order in range(blocks.HARMONICS)]
 
     # A source current flows out of its node, so the network takes its negative
-    y = np.array([row("i_port", -1), row("i_rf", -1), row("i_mid", -1)])
-    network = Network(y, row("v_gate_n"), row("v_gate_p"), row("v_grf"), row("i_l1"), row("i_l2"),
+    y = [np.array(matrix) for matrix in zip(rows("i_port", -1), rows("i_rf", -1), rows("i_mid", -1))]
+    network = Network(y, rows("v_gate_n"), rows("v_gate_p"), rows("v_grf"), rows("i_l1"), rows("i_l2"),
                       operating["gate_n"], operating["gate_p"], operating["bias"], vdd)
     return Harvester(network, m1, m2)
 

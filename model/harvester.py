@@ -25,9 +25,9 @@ def source_emf(p_avail):
     return math.sqrt(8 * RS * p_avail)
 
 
-def fundamental(wave):
-    # Phasor X of x(t) = Re(X exp(j theta)) over one sampled period
-    return 2 * np.mean(wave * PHASOR)
+def harmonic(wave, order=1):
+    # Phasor X of x(t) = Re(X exp(j order theta)) over one sampled period
+    return 2 * np.mean(wave * PHASOR ** order)
 
 
 class DeviceLaw:
@@ -67,35 +67,41 @@ class DeviceLaw:
 
 
 class Network:
-    """Linear part of the harvester at the carrier, as seen from port, rf and mid.
+    """Linear part of the harvester at the carrier and its harmonics.
 
-    y[i, k] is the current into node i for 1 V at node k (the others held at
-    0 V). The other rows give a node voltage or a coil current for the same
-    drives, so any of them is the row times the vector (v_port, v_rf, v_mid).
+    Index k of each list is harmonic k + 1. y[k][i, m] is the current into
+    node i for 1 V at node m of (port, rf, mid), the other two held at 0 V.
+    The other rows give a node voltage or a coil current for the same drives,
+    so any of them is the row times the vector (v_port, v_rf, v_mid).
     """
 
     def __init__(self, y, gate_n, gate_p, grf, coil_l1, coil_l2, gate_n_dc, gate_p_dc, bias, vdd):
-        self.y = np.asarray(y, dtype=complex)
-        self.gate_n = np.asarray(gate_n, dtype=complex)
-        self.gate_p = np.asarray(gate_p, dtype=complex)
-        self.grf = np.asarray(grf, dtype=complex)
-        self.coil_l1 = np.asarray(coil_l1, dtype=complex)
-        self.coil_l2 = np.asarray(coil_l2, dtype=complex)
+        self.y = [np.asarray(value, dtype=complex) for value in y]
+        self.gate_n = [np.asarray(value, dtype=complex) for value in gate_n]
+        self.gate_p = [np.asarray(value, dtype=complex) for value in gate_p]
+        self.grf = [np.asarray(value, dtype=complex) for value in grf]
+        self.coil_l1 = [np.asarray(value, dtype=complex) for value in coil_l1]
+        self.coil_l2 = [np.asarray(value, dtype=complex) for value in coil_l2]
+        self.harmonics = len(self.y)
+        for rows in (self.gate_n, self.gate_p, self.grf, self.coil_l1, self.coil_l2):
+            if len(rows) != self.harmonics:
+                raise ModelError("the network rows cover %d harmonics, not %d" % (len(rows), self.harmonics))
         self.gate_n_dc = gate_n_dc
         self.gate_p_dc = gate_p_dc
         self.bias = bias
         self.vdd = vdd
 
-    def drive(self, emf, v_mid):
-        """Port and rf voltages for a source EMF and a mid phasor.
+    def drive(self, order, emf, v_mid):
+        """Port and rf voltages at one harmonic for a source EMF and a mid phasor.
 
         No current leaves rf except through the network, and the port sees
-        the source through 50 ohm. This is the match's input transformation
-        and passive gain (Karami and Moez, Section III-A, eq. 15 to 17) and
+        the source through 50 ohm (the EMF is zero above the carrier). At the
+        carrier this is the match's input transformation and passive gain
+        (Karami and Moez, Section III-A, eq. 15 to 17), and the gate rows give
         the gate branch (Section III-E, eq. 21), both taken from the AC
         block simulation instead of lumped values (doc/model.rst).
         """
-        y = self.y
+        y = self.y[order - 1]
         matrix = np.array([[y[0, 0] + 1 / RS, y[0, 1]], [y[1, 0], y[1, 1]]])
         right = np.array([emf / RS - y[0, 2] * v_mid, -y[1, 2] * v_mid])
         v_port, v_rf = np.linalg.solve(matrix, right)
@@ -103,51 +109,68 @@ class Network:
 
 
 class Harvester:
+    """The doubler driven through its network, solved by harmonic balance."""
+
     def __init__(self, network, m1, m2):
         self.network = network
         self.m1 = m1
         self.m2 = m2
 
+    def nodes(self, emf, unknown):
+        """(v_port, v_rf, v_mid) at each harmonic, from mid's phasors."""
+        return [self.network.drive(order, emf if order == 1 else 0.0,
+                                   complex(unknown[2 * order - 1], unknown[2 * order]))
+                for order in range(1, self.network.harmonics + 1)]
+
     def waveforms(self, nodes, v_dc):
         """Mid and gate waveforms over one period, and the branch currents.
 
-        Mid and each gate are sinusoids at the carrier, as the input is in
-        Karami and Moez, Section III. Each gate swings about its divider
-        tap, its exact mean, and mid about its DC level v_dc.
+        Mid and each gate carry the carrier and its harmonics. Each gate
+        swings about its divider tap, its exact mean, and mid about its DC
+        level v_dc.
         """
         network = self.network
-        mid = v_dc + np.real(nodes[2] * np.exp(1j * THETA))
-        gate_n = network.gate_n_dc + np.real((network.gate_n @ nodes) * np.exp(1j * THETA))
-        gate_p = network.gate_p_dc + np.real((network.gate_p @ nodes) * np.exp(1j * THETA))
+        mid = np.full(SAMPLES, v_dc)
+        gate_n = np.full(SAMPLES, network.gate_n_dc)
+        gate_p = np.full(SAMPLES, network.gate_p_dc)
+        for order, voltages in enumerate(nodes, start=1):
+            turn = np.exp(1j * order * THETA)
+            mid += np.real(voltages[2] * turn)
+            gate_n += np.real((network.gate_n[order - 1] @ voltages) * turn)
+            gate_p += np.real((network.gate_p[order - 1] @ voltages) * turn)
         # M1 from vss into mid, M2 from mid into the cell
         current_m1 = self.m1(gate_p, mid)
         current_m2 = self.m2(gate_n, mid)
         return mid, current_m1, current_m2
 
     def residual(self, emf, unknown):
-        v_mid = complex(unknown[0], unknown[1])
-        nodes = self.network.drive(emf, v_mid)
-        mid, current_m1, current_m2 = self.waveforms(nodes, unknown[2])
-        # Kirchhoff at mid for the carrier, the devices drawing I2 - I1
-        mismatch = self.network.y[2] @ nodes + fundamental(current_m2 - current_m1)
+        nodes = self.nodes(emf, unknown)
+        mid, current_m1, current_m2 = self.waveforms(nodes, unknown[0])
+        drawn = current_m2 - current_m1
         # Charge balance per cycle: CR passes no DC, so M1 brings what M2 takes
         # (Karami and Moez, Section III, eq. 7)
-        balance = np.mean(current_m2 - current_m1)
-        return np.array([mismatch.real, mismatch.imag, balance]) * 1e3
+        residual = [np.mean(drawn)]
+        # Kirchhoff at mid for each harmonic, the devices drawing I2 - I1
+        for order, voltages in enumerate(nodes, start=1):
+            mismatch = self.network.y[order - 1][2] @ voltages + harmonic(drawn, order)
+            residual += [mismatch.real, mismatch.imag]
+        return np.array(residual) * 1e3
 
     def solve(self, pin_dbm, guess=None, iterations=100):
         emf = source_emf(available_power(pin_dbm))
+        size = 1 + 2 * self.network.harmonics
         if guess is None:
-            guess = np.array([0.0, 0.0, self.network.vdd / 2])
+            guess = np.zeros(size)
+            guess[0] = self.network.vdd / 2
         unknown = np.array(guess, dtype=float)
         residual = self.residual(emf, unknown)
         # Residuals are in mA, so 1e-7 is 0.1 nA
         for _ in range(iterations):
             if np.max(np.abs(residual)) < 1e-7:
                 break
-            jacobian = np.empty((3, 3))
-            for k in range(3):
-                step = np.zeros(3)
+            jacobian = np.empty((size, size))
+            for k in range(size):
+                step = np.zeros(size)
                 step[k] = 1e-6
                 jacobian[:, k] = (self.residual(emf, unknown + step) - residual) / 1e-6
             change = np.linalg.lstsq(jacobian, -residual, rcond=None)[0]
@@ -191,22 +214,31 @@ class Harvester:
         network = self.network
         p_avail = available_power(pin_dbm)
         emf = source_emf(p_avail)
-        nodes = network.drive(emf, complex(unknown[0], unknown[1]))
-        mid, current_m1, current_m2 = self.waveforms(nodes, unknown[2])
+        nodes = self.nodes(emf, unknown)
+        mid, current_m1, current_m2 = self.waveforms(nodes, unknown[0])
+        drawn = current_m2 - current_m1
         vdd = network.vdd
 
-        # Port power and reflection
-        current_port = (emf - nodes[0]) / RS
-        p_port = 0.5 * np.real(nodes[0] * np.conj(current_port))
-        impedance = nodes[0] / current_port
+        # Carrier power and reflection at the port
+        carrier = nodes[0]
+        current_port = (emf - carrier[0]) / RS
+        p_port = 0.5 * np.real(carrier[0] * np.conj(current_port))
+        impedance = carrier[0] / current_port
         gamma = (impedance - RS) / (impedance + RS)
 
-        # Coil losses from their currents and voltages
-        p_l1 = 0.5 * np.real((nodes[0] - nodes[1]) * np.conj(network.coil_l1 @ nodes))
-        p_l2 = 0.5 * np.real((nodes[1] - network.grf @ nodes) * np.conj(network.coil_l2 @ nodes))
+        # Harmonics leave through the port into the source resistance
+        p_harmonics = sum(0.5 * abs(voltages[0]) ** 2 / RS for voltages in nodes[1:])
 
-        # Power into the devices (Karami and Moez, Section III, eq. 5), then the cell
-        p_devices = 0.5 * np.real(nodes[2] * np.conj(fundamental(current_m2 - current_m1)))
+        # Coil and device power at every harmonic
+        p_l1 = p_l2 = p_devices = 0.0
+        for order, voltages in enumerate(nodes, start=1):
+            coil_l1 = network.coil_l1[order - 1] @ voltages
+            coil_l2 = network.coil_l2[order - 1] @ voltages
+            grf = network.grf[order - 1] @ voltages
+            p_l1 += 0.5 * np.real((voltages[0] - voltages[1]) * np.conj(coil_l1))
+            p_l2 += 0.5 * np.real((voltages[1] - grf) * np.conj(coil_l2))
+            # Power into the devices (Karami and Moez, Section III, eq. 5)
+            p_devices += 0.5 * np.real(voltages[2] * np.conj(harmonic(drawn, order)))
         p_cell = vdd * (np.mean(current_m2) - network.bias)
 
         # Device dissipation, forward and reverse
@@ -222,16 +254,17 @@ class Harvester:
             "pce_pct": points * p_cell,
             "s11_db": 20 * math.log10(max(abs(gamma), 1e-15)),
             "icell_ua": 1e6 * p_cell / vdd,
-            "rf_v": abs(nodes[1]),
-            "mid_v": abs(nodes[2]),
-            "mid_dc_v": unknown[2],
-            "gate_n_v": abs(network.gate_n @ nodes),
-            "gate_p_v": abs(network.gate_p @ nodes),
+            "rf_v": abs(carrier[1]),
+            "mid_v": abs(carrier[2]),
+            "mid_dc_v": unknown[0],
+            "gate_n_v": abs(network.gate_n[0] @ carrier),
+            "gate_p_v": abs(network.gate_p[0] @ carrier),
             "reflection_pts": points * (p_avail - p_port),
+            "harmonics_pts": points * p_harmonics,
             "l1_pts": points * p_l1,
             # The gate path is the rest of the linear network: L2, the feed
             # resistors and the gates
-            "gate_path_pts": points * (p_port - p_l1 - p_devices),
+            "gate_path_pts": points * (p_port - p_harmonics - p_l1 - p_devices),
             "l2_pts": points * p_l2,
             "conduction_pts": points * conduction,
             "reverse_pts": points * reverse,
@@ -241,5 +274,5 @@ class Harvester:
 
 def loss_total(report):
     """Sum of PCE and every loss, which the energy balance makes 100."""
-    return (report["pce_pct"] + report["reflection_pts"] + report["l1_pts"] + report["gate_path_pts"]
-            + report["conduction_pts"] + report["reverse_pts"] + report["bias_pts"])
+    return (report["pce_pct"] + report["reflection_pts"] + report["harmonics_pts"] + report["l1_pts"]
+            + report["gate_path_pts"] + report["conduction_pts"] + report["reverse_pts"] + report["bias_pts"])

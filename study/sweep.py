@@ -67,7 +67,10 @@ def model_rows(folder, misses):
                 suffix = "_" + power_label(power)
                 values = [figures.get("pce_model%s_pct" % suffix, math.nan),
                           figures.get("s11_model%s_db" % suffix, math.nan)]
-                values += [figures.get("loss_%s%s_pts" % (name, suffix), math.nan) for name in LOSSES]
+                losses = {name: figures.get("loss_%s%s_pts" % (name, suffix), math.nan) for name in LOSSES}
+                values += [losses[name] for name in ("reflection", "l1", "gate_path", "conduction", "reverse")]
+                # Other is the bias and the harmonics that leave through the port
+                values.append(losses["bias"] + losses["harmonics"])
                 rows.append([corner, "%.1f" % vdd, "%g" % power] + [number(v) for v in values])
     return rows
 

@@ -16,9 +16,10 @@ sys.path.insert(0, str(ROOT))
 from model import blocks  # noqa: E402
 from model.bench import build_model, power_label  # noqa: E402
 from model.harvester import (F0, RS, SAMPLES, THETA, DeviceLaw, Harvester, ModelError, Network,  # noqa: E402
-                             available_power, fundamental, loss_total, source_emf)
+                             available_power, harmonic, loss_total, source_emf)
 
 CASES = ROOT / "tests" / "cases"
+HARMONICS = 3
 OMEGA = 2 * math.pi * F0
 
 
@@ -34,7 +35,9 @@ def star_network(z_port, z_mid, y_rf=0.0, vdd=1.2, bias=0.0):
     coil_l2 = np.array([0, b, -b])
     grf = np.array([0, 0, 1])
     gate = np.array([0, 0, 0])
-    return Network(y, gate, gate, grf, coil_l1, coil_l2, 0.6, 0.6, bias, vdd)
+    # Every branch is taken as the same at each harmonic
+    return Network([y] * HARMONICS, [gate] * HARMONICS, [gate] * HARMONICS, [grf] * HARMONICS,
+                   [coil_l1] * HARMONICS, [coil_l2] * HARMONICS, 0.6, 0.6, bias, vdd)
 
 
 def law(function, gate=(-3.0, 3.0), mid=(-2.0, 3.0), points=501):
@@ -53,14 +56,17 @@ class SourceTest(unittest.TestCase):
         # Vs^2 / 400 is the available power behind 50 ohm
         self.assertAlmostEqual(source_emf(1e-3), math.sqrt(0.4))
 
-    def test_fundamental_amplitude_and_phase(self):
-        cosine = fundamental(2 * np.cos(THETA))
+    def test_harmonic_amplitude_and_phase(self):
+        cosine = harmonic(2 * np.cos(THETA))
         self.assertAlmostEqual(cosine.real, 2, places=9)
         self.assertAlmostEqual(cosine.imag, 0, places=9)
-        sine = fundamental(0.5 * np.sin(THETA))
+        sine = harmonic(0.5 * np.sin(THETA))
         self.assertAlmostEqual(sine.real, 0, places=9)
         self.assertAlmostEqual(sine.imag, -0.5, places=9)
-        self.assertAlmostEqual(abs(fundamental(np.ones(SAMPLES))), 0, places=9)
+        self.assertAlmostEqual(abs(harmonic(np.ones(SAMPLES))), 0, places=9)
+        second = harmonic(np.cos(2 * THETA) + 3 * np.cos(THETA), 2)
+        self.assertAlmostEqual(second.real, 1, places=9)
+        self.assertAlmostEqual(abs(harmonic(np.cos(2 * THETA))), 0, places=9)
 
     def test_power_label(self):
         self.assertEqual(power_label(-7.5), "m7p5dbm")
@@ -182,7 +188,9 @@ class BlockResultTest(unittest.TestCase):
         self.assertAlmostEqual(harvester.network.gate_n_dc, 0.609231)
         self.assertAlmostEqual(harvester.network.bias, 8.45096e-08)
         # A 1 V drive at port alone draws -i(vport) into the port
-        self.assertAlmostEqual(harvester.network.y[0, 0], complex(0.000112176, -0.0056076))
+        self.assertAlmostEqual(harvester.network.y[0][0, 0], complex(0.000112176, -0.0056076))
+        # The third harmonic is its own response
+        self.assertNotAlmostEqual(harvester.network.y[2][0, 0], harvester.network.y[0][0, 0])
         self.assertAlmostEqual(harvester.m1(2.8, -0.8), 1.105e-3, delta=1e-6)
 
     def test_missing_table(self):

@@ -11,8 +11,12 @@ vbias vbias 0 {vdd}
 xcore 0 0 gate_p gate_n mid vbat vbias 0 rectifier_core
 xwells mid vbat 0 core_wells
 
+.csparam cell_v={vdd}
+
 .control
-dc vmid -1.2 2.2 0.05 vgate -2.0 2.8 0.1
+let high = cell_v + 1.1
+let gate_high = cell_v + 1.6
+dc vmid -1.2 $&high 0.05 vgate -2.0 $&gate_high 0.1
 set wr_singlescale
 set wr_vecnames
 wrdata m1_iv.txt v(gate_p) v(mid) i(vmid)

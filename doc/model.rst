@@ -1,0 +1,206 @@
+Behavioural model
+=================
+
+The model (model/harvester.py) gives the harvester's efficiency, S11 and
+cell current against available input power, and splits the available power
+into PCE and losses. It follows the analysis of Karami and Moez, "A
+Highly-Efficient RF Energy Harvester Using Passively-Produced Adaptive
+Threshold Voltage Compensation" (Sections III and III-A to III-E), with two
+changes: the devices are the DC surfaces of block simulations, and the match
+and the gate branch are the AC response of the whole linear network instead
+of lumped values. You run it through the model bench (signoff run, row
+model_agreement) or alone at every sweep power with ``make sweep``.
+
+Block simulations
+-----------------
+
+The model bench (model/bench.py) first runs three block decks from
+model/decks at the corner and cell voltage of the run, on the same kit
+section and netlists as the transistor benches (the extracted core, the
+schematic match and coils, spice/harvester.spice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit and sweep
+     - Gives
+   * - m1_iv
+     - core with vbat tied to mid, gate_p from -2 to 2.8 V in 0.1 V steps,
+       mid from -1.2 to 2.2 V in 50 mV steps
+     - I1, the current from vss into mid through M1, its junctions and the
+       n-well junction
+   * - m2_iv
+     - core at the cell voltage, gate_n and mid swept over vdd - 3.4 to
+       vdd + 1.8 V and vdd - 2.4 to vdd + 1 V
+     - I2, the current from mid into the cell through M2, its junctions and
+       the well junctions on vbat
+   * - network_ac
+     - whole harvester with RF off, one AC drive at a time at port, rf and
+       mid through 1 F blocks, at f0, 2 f0 and 3 f0
+     - the operating point (gate taps, bias current) and the responses of
+       the linear network, gate voltages and coil currents
+
+Equations
+---------
+
+The source has an EMF of amplitude Vs = sqrt(8 Rs Pavail) behind Rs = 50 ohm
+(Section III-A, eq. 16). At each harmonic k of the carrier (k = 1 to 3) the
+linear network takes the currents I = Y_k v into its nodes port, rf and mid,
+with Y_k from network_ac. No other current enters rf, the port takes
+(Vs - v_port)/Rs at the carrier and -v_port/Rs above it, and the devices draw
+the phasors of I2 - I1 from mid. For given mid phasors the two linear
+equations give v_port and v_rf at each harmonic. At the carrier this is the
+match's transformation and passive gain of Section III-A (eq. 15 to 17). Each
+gate phasor is its row of the AC response times (v_port, v_rf, v_mid), which
+is the gate transfer of Section III-E (eq. 21) for the real branch.
+
+Mid and each gate are sums of the carrier and its harmonics:
+
+  mid(t) = Vm + sum over k of Re(V_k exp(j k w t)), gate(t) = Vtap + sum over k of Re(G_k exp(j k w t))
+
+Each gate's mean is its divider tap, which is its exact mean in steady state
+(the divider is the only DC path to a gate). Seven real unknowns (Vm and the
+three mid phasors) solve seven conditions by Newton's method, over one period
+sampled at 256 points:
+
+- The charge balance per cycle (Section III, eq. 7): CR passes no DC, so the
+  mean of I1 equals the mean of I2.
+- Kirchhoff's law at mid for each harmonic: the network's current into mid
+  equals minus that harmonic of I2 - I1.
+
+The paper's analysis takes the input as a sinusoid (Section III). That is
+not enough here: the conduction pulses put 2nd and 3rd harmonics of about
+8% on mid, and the charge balance, which weighs the exponential parts of the
+device currents, then sets a different DC level at mid (doc/design_failures.rst,
+Model without harmonics). The model solves from -25 dBm upward in 1 dB steps,
+each point starting from the last.
+
+Loss split
+----------
+
+The split is an energy balance that closes exactly. With P_port the carrier
+power into the port, P_h the harmonic power that leaves through the port into
+the source resistance, P_L1 the power into L1 (its voltage times its current)
+and P_dev the power that the devices draw from mid (Section III, eq. 5),
+each summed over the harmonics, and Icell the net cell current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Power
+   * - reflection
+     - Pavail - P_port
+   * - harmonics
+     - P_h
+   * - L1
+     - P_L1
+   * - gate path
+     - P_port - P_h - P_L1 - P_dev: L2, the gate feeds, the gates and every
+       other loss of the linear network
+   * - conduction
+     - mean of (0 - mid) I1 while I1 > 0, plus mean of (mid - vdd) I2 while
+       I2 > 0
+   * - reverse leakage
+     - the same means while the currents are negative
+   * - bias
+     - vdd times the divider current
+   * - PCE
+     - vdd Icell, with Icell the mean of I2 less the bias current
+
+Because mean(I2) = mean(I1), P_dev equals vdd mean(I2) plus both devices'
+dissipation, so the shares add up to the available power. The model bench
+fails a run whose shares miss 100 by more than 0.5 points. The datasheet's
+plot and doc/model_sweep.csv carry the harmonics and the bias together as
+other.
+
+Device laws
+-----------
+
+Each device is its block simulation's I-V surface, read bilinearly in
+asinh(I / 1 pA), so that exponential parts interpolate as straight lines. The
+law fails when the solver asks for a point outside the surface. A compact
+EKV law with body effect (pinch-off with gamma, a mobility term and
+channel-length modulation, bulk at mid) was fitted to M1's surface first, by
+``make compact-fit`` on the block simulations of ``make sweep``. Above
+100 uA it missed the surface by a median of 18% at tt and 29% at ss_cold,
+and by 49% and 59% at the 90th percentile. The body sits at mid, so M1 runs
+with up to 0.7 V of forward body bias while it conducts, where the
+square-root body effect is poor. That error in the conducting current would
+use most of the 5-point budget of model_agreement, so the surfaces stand in
+for the law.
+
+Agreement
+---------
+
+``make sweep`` ran the model and the pce transient at every corner, both
+cells and seven input powers (doc/sweep.csv, doc/model_sweep.csv, extracted
+core). The model minus the transistors, in points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, corner
+     - -10
+     - -7.5
+     - -5
+     - -2.5
+     - 0
+     - 2.5
+     - 5 dBm
+   * - 1.2 V, tt
+     - -0.13
+     - -0.12
+     - -0.98
+     - -0.90
+     - -0.41
+     - 0.03
+     - 0.87
+   * - 1.2 V, ss_cold
+     - -0.06
+     - 1.28
+     - 0.61
+     - 0.20
+     - -0.29
+     - -0.69
+     - -0.12
+   * - 1.2 V, ff_hot
+     - 0.10
+     - -3.31
+     - -2.08
+     - 0.44
+     - 1.88
+     - 1.82
+     - 1.93
+   * - 1.5 V, tt
+     - 0.10
+     - 0.02
+     - -0.80
+     - -0.27
+     - 0.37
+     - 0.58
+     - 1.60
+   * - 1.5 V, ss_cold
+     - 0.04
+     - 0.61
+     - 0.97
+     - 0.79
+     - 0.13
+     - -0.51
+     - 0.22
+   * - 1.5 V, ff_hot
+     - -0.02
+     - -1.36
+     - -1.60
+     - 2.19
+     - 3.73
+     - 3.61
+     - 2.92
+
+The row model_agreement (5 points, tt and ss_cold at 1.2 V) holds with its
+largest error 1.28 points, at ss_cold and -7.5 dBm, where PCE climbs about
+10 points per dB. ff_hot has no agreement row, and there the model misses by
+up to 3.7 points. The model's gate capacitance is that of the RF-off
+operating point, and its device currents are DC surfaces with no charge
+dynamics. Neither was checked as the cause.
