@@ -145,15 +145,17 @@ clean:
 
 # Sweep input power at every corner and both cells, extracted core (outside CI)
 # signoff sim exits non-zero here because the stress row is open, so the
-# runs are judged by study/sweep.py, which writes doc/sweep.csv and, from the
-# model alone at the same corners, doc/model_sweep.csv.
+# runs are judged by study/sweep.py, which writes doc/sweep.csv and
+# doc/stress_pairs.csv, doc/model_sweep.csv from the model alone at the same
+# corners, and doc/idle.csv from the RF-off bench.
 SWEEP_POWERS := -10,-7.5,-5,-2.5,0,2.5,5
 .PHONY: sweep
 sweep: netlist layout
-	@rm -rf $(BUILD)/sweep $(BUILD)/sweep_model
+	@rm -rf $(BUILD)/sweep $(BUILD)/sweep_model $(BUILD)/sweep_idle
 	-$(SIGNOFF) sim study/harvester.toml pce --corner tt,ss_cold,ff_hot --at pin_dbm=$(SWEEP_POWERS) --at vdd=1.2,1.5 --samples 0 -j $(SWEEP_JOBS) --out $(BUILD)/sweep > $(BUILD)/sweep.log 2>&1
 	-$(SIGNOFF) sim study/harvester.toml model_curve --corner tt,ss_cold,ff_hot --at vdd=1.2,1.5 --samples 0 -j $(SWEEP_JOBS) --out $(BUILD)/sweep_model > $(BUILD)/sweep_model.log 2>&1
-	$(PYTHON) study/sweep.py $(BUILD)/sweep $(BUILD)/sweep_model --out doc
+	-$(SIGNOFF) sim study/harvester.toml idle --corner tt,ss_cold,ff_hot --at vdd=1.2,1.5 --samples 0 -j $(SWEEP_JOBS) --out $(BUILD)/sweep_idle > $(BUILD)/sweep_idle.log 2>&1
+	$(PYTHON) study/sweep.py $(BUILD)/sweep $(BUILD)/sweep_model --idle $(BUILD)/sweep_idle --out doc
 
 # Fit an EKV law to M1's block simulation of the sweep (outside CI)
 .PHONY: compact-fit
