@@ -3,9 +3,8 @@ Design notes
 
 These notes give the reasoning behind the sizes of the harvester. Every
 figure names the run that made it and says whether it comes from the
-schematic (xschem netlists of the leaf cells under the kit's models) or from
-the drawn core, extracted. No figure here comes from a model, which is not
-built yet.
+schematic (xschem netlists of the leaf cells under the kit's models), from
+the drawn core, extracted, or from the behavioural model (doc/model.rst).
 
 Circuit
 -------
@@ -136,9 +135,11 @@ dissipated 17 uW, 1.7 points of the available 1 mW, inside the 5-point
 gate-path budget, and L1's dissipated 60 uW, 6.0 points, at its 6-point
 budget (the mean of V squared over R across each coil's loss resistor over
 the last 100 cycles, in a copy of the signoff pce deck that is not kept).
-These losses were not measured again on the extracted core. The RF loss in the sectioned feed resistors and in the gates
-themselves is inside the simulated PCE but not yet broken out, which the
-model will do.
+On the extracted core the behavioural model puts 5.7 points in L1 and
+5.2 points in the gate path at tt, 0 dBm, 1.2 V, 2.1 of them in L2 and the
+rest in the sectioned feed resistors and the gates (model curve of ``make
+sweep``, doc/model.rst). The transistor energy balance was not repeated on
+the extracted core.
 
 
 Gate time constant and cycle count

@@ -69,9 +69,10 @@ view.
      - M1 has about 1.2 pF of gate and M2 about 0.2 pF, each behind a 1 pF
        DC block, and the core's own capacitance replaces most of C1. The gate
        path loss is inside the simulated PCE (Q of 50 in L2, sectioned feed
-       resistors), which reads 57.4% at tt. The loss is not broken out until
-       the model exists.
-     - pce_0dbm, s11 rows; model split (pending)
+       resistors), which reads 57.4% at tt. The model's split puts 5.2 points
+       in the gate path at tt, 0 dBm, 1.2 V, 2.1 of them in L2
+       (doc/model.rst).
+     - pce_0dbm, s11 rows; the model's loss split
    * - R6
      - -8 dBm into 1.2 V with a match near 250 ohm: rf reaches only 0.56 V and
        no charge flows.
@@ -87,7 +88,7 @@ view.
      - minor
      - rf and grf need analog pads without a diode to vss. The top level
        loads both with 0.2 pF of estimated pad capacitance.
-     - spice/harvester.spice; datasheet pin table (pending)
+     - spice/harvester.spice; datasheet pin table
    * - R8
      - With M1's n-well at vbat, current from mid into the well counts as
        cell charge.
@@ -199,8 +200,8 @@ test is still being built name the test and give no outcome.
      - serious
      - Rule for the model: it reports any limiter inside its matching loss,
        with the limiter's I-V from a block simulation at the same corner. No
-       limiter is in the design, and the model is not built yet.
-     - model_agreement at 2.5 and 5 dBm (pending)
+       limiter is in the design, so the model has none to report.
+     - model_agreement at 2.5 and 5 dBm
    * - D4
      - Once the core is drawn, every harvester row simulates its extracted
        layout. A planted fault that patches the core's schematic (RA at a

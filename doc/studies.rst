@@ -623,3 +623,32 @@ Not run
 - The extracted safe power points above the first point over 1.98 V of each
   sweep (``STOP_ABOVE=1``). They do not bear on the rating.
 - Mismatch samples (every study runs with ``--samples 0``).
+
+Input power sweep
+-----------------
+
+The sweep runs the pce bench on the extracted core at seven input powers
+(-10 to 5 dBm in 2.5 dB steps), at tt, ss_cold and ff_hot and with 1.2 and
+1.5 V cells, 42 runs in all. It then runs the behavioural model alone at the
+same points (the model_curve bench, block simulations at each corner and
+cell) and the RF-off bench at every corner and cell. study/sweep.py collects
+the runs into doc/sweep.csv, doc/stress_pairs.csv, doc/model_sweep.csv and
+doc/idle.csv, each of which lists its failed runs in its header, and
+``make datasheet`` draws the datasheet plots from them.
+
+Commands::
+
+   make sweep SWEEP_JOBS=5
+   make datasheet
+
+Present design, run on 8 cores. The 42 pce runs took 15 minutes with five
+jobs, and every one settled, so no table lists a failure. The model and
+RF-off steps were run again by their own ``signoff sim`` lines of the target
+after the model changed, and study/sweep.py was rerun on the kept pce runs.
+The datasheet (doc/datasheet.rst) tabulates the results, and doc/model.rst
+gives the model's error at every point.
+
+Note that ``signoff sim`` exits non-zero on every step of this sweep,
+because the stress row is open and several points lie outside the rows that
+apply at 0 dBm (S11 at -10 dBm, for example). The target ignores those exit
+codes and study/sweep.py judges each run by its figures.

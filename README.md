@@ -27,33 +27,33 @@ to V).
 The rectifier core is drawn (layout/rectifier_core.tcl, doc/layout.rst),
 checked for DRC and LVS, extracted with capacitance and simulated in place of
 its schematic in every row. The match (L1, C1) and the coils stay schematic,
-because they are board parts and a trim site. The extracted figures below are
-the ones that the last `signoff run signoff/harvester.toml` printed in
-build/signoff/harvester/spec/table.md; the schematic column comes from
-`signoff sim signoff/harvester.toml pce --schematic` at the same points.
-Both views use L1 of 31 nH, sized on the extracted core.
+because they are board parts and a trim site. The figures below are the ones
+that the last `signoff run signoff/harvester.toml` printed in
+build/signoff/harvester/spec/table.md, all extracted, with L1 of 31 nH. The
+user guide with the curves against input power is doc/datasheet.rst.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| PCE, 0 dBm, 1.2 V, extracted | 40% or more | 57.4% | 55.8% | 55.5% | met |
-| PCE, 0 dBm, 1.2 V, schematic | | 53.3% | 50.4% | 55.5% | for comparison |
-| PCE, 0 dBm, 1.2 V, 8 mismatch samples, extracted | 40% or more | 57.3 to 57.4% | | | met |
-| PCE over the diode-tied rectifier, extracted | 10 points or more | 48.9 points | | | met |
-| Net charge, -8 dBm, 1.2 V, extracted | above 0 | 17.9 uA | 12.6 uA | 22.6 uA | met |
-| Net charge, -8 dBm, 1.2 V, schematic | | -0.09 uA | -0.09 uA | -0.18 uA | no row; the schematic lacks the core's extracted capacitance |
-| Net charge, 0 and 5 dBm, 1.2 and 1.5 V, extracted | above 0 | 419 uA or more | 412 uA or more | 398 uA or more | met |
-| S11, 0 dBm, 1.2 V, extracted | -8 dB or less at tt, -6 dB at every corner | -12.9 dB | -13.7 dB | -10.8 dB | met |
-| S11, 0 dBm, 1.5 V, extracted | -6 dB or less | -15.7 dB | -16.9 dB | -12.2 dB | met |
-| Largest voltage across a device, 5 dBm, 1.5 V, extracted | 1.98 V or less | 2.59 V | 2.64 V | 2.58 V | out of reach, pending |
-| Cell drain, RF off, 1.5 V, extracted | 500 nA or less at ff_hot | | | 318 nA | met |
-| Bias current, 1.5 V, extracted | 200 nA or less at tt | 115 nA | | | met |
+| PCE, 0 dBm, 1.2 V | 40% or more | 57.4% | 55.8% | 55.5% | met |
+| PCE, 0 dBm, 1.2 V, 8 mismatch samples | 40% or more | 57.3 to 57.4% | | | met |
+| PCE over the diode-tied rectifier | 10 points or more | 48.9 points | | | met |
+| Net charge, -8 dBm, 1.2 V | above 0 | 17.9 uA | 12.6 uA | 22.6 uA | met |
+| Net charge, 0 and 5 dBm, 1.2 and 1.5 V | above 0 | 419 uA or more | 412 uA or more | 398 uA or more | met |
+| S11, 0 dBm, 1.2 V | -8 dB or less at tt, -6 dB at every corner | -12.9 dB | -13.7 dB | -10.8 dB | met |
+| S11, 0 dBm, 1.5 V | -6 dB or less | -15.7 dB | -16.9 dB | -12.2 dB | met |
+| Largest voltage across a device, 5 dBm, 1.5 V | 1.98 V or less | 2.59 V | 2.64 V | 2.58 V | out of reach, pending |
+| Cell drain, RF off, 1.5 V | 500 nA or less at ff_hot | | | 318 nA | met |
+| Bias current, 1.5 V | 200 nA or less at tt | 115 nA | | | met |
+| Model PCE against the transistors, -10 to 5 dBm, 1.2 V, largest error | 5 points or less | 0.98 points | 1.28 points | | met |
 | PCE, 0 dBm, 1.2 V, drawn core alone (signoff/rectifier_core.toml) | 40% or more | 57.4% | 55.8% | 55.5% | met, DRC and LVS clean |
 
-The stretch figure (50% at tt, extracted) reads 57.4%. The device stress
-row is out of reach with 1.8 V rectifier devices in this doubler
-(doc/design_failures.rst, Device stress at 5 dBm), so the IP carries a
-rating instead. The model row is not built yet. The open items, with their
-reasons, are in `signoff/pending`.
+The stretch figure (50% at tt) reads 57.4%. The device stress row is out of
+reach with 1.8 V rectifier devices in this doubler (doc/design_failures.rst,
+Device stress at 5 dBm), so the IP carries a rating instead. The model row
+compares the behavioural model (model/, doc/model.rst), whose device and
+network parameters come from block simulations at the same corner, with the
+pce transient at seven input powers. The open items, with their reasons, are
+in `signoff/pending`.
 
 ## Safe input power
 
@@ -93,11 +93,12 @@ that everything that failed is on the pending list.
 | xschem/ | leaf schematics and symbols: rectifier_core, lmatch, coil symbol |
 | spice/ | board coil model, top level `harvester` and the diode-tied reference `harvester_diode` |
 | bench/ | ngspice benches (pce, diode, idle, reference) and the shared measurement include |
-| tests/ | netlist check, measurement tests (tests/cases), planted faults (tests/faults) |
+| model/ | behavioural model, its command bench and its block decks (model/decks) |
+| tests/ | netlist check, measurement tests (tests/cases), model and plot tests, planted faults (tests/faults) |
 | signoff/ | configuration, locked limits, open items |
 | layout/ | Magic Tcl script of the drawn core, layout picture script |
 | study/ | configuration and scripts of the studies outside CI |
-| doc/ | design review, design notes, design failures, layout note, studies |
+| doc/ | datasheet, model, design review, design notes, design failures, layout note, studies, sweep tables and plots |
 
 ## Pins
 
@@ -145,4 +146,7 @@ that made them.
 | `make pins` | pin extremes and amplitudes, extracted | Pins above |
 | `make gate-current` | mean gate current of the devices at two time steps | doc/design_failures.rst |
 | `make reference` | the first long run by hand at tt (kit models at tt only) | doc/design_failures.rst |
+| `make sweep` | PCE, S11, net current and stress against input power, every corner and cell, with the model and the RF-off bench | doc/sweep.csv, doc/model_sweep.csv, doc/stress_pairs.csv, doc/idle.csv, doc/studies.rst |
+| `make datasheet` | redraws the datasheet plots from the sweep tables | doc/datasheet.rst |
+| `make compact-fit` | fits an EKV law to M1's block simulation of the sweep | doc/design_failures.rst |
 | `make netlist` | netlists the schematics into build/ | |
