@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import blocks  # noqa: E402
+from model import bench  # noqa: E402
 from model.bench import build_model, power_label  # noqa: E402
 from model.harvester import (F0, RS, SAMPLES, THETA, DeviceLaw, Harvester, ModelError, Network,  # noqa: E402
                              available_power, harmonic, loss_total, source_emf)
@@ -238,6 +239,40 @@ class BlockResultTest(unittest.TestCase):
         path.write_text("\n".join(lines) + "\n")
         with self.assertRaisesRegex(blocks.BlockError, "operating point of gate_p"):
             build_model(str(self.folder), 1.2)
+
+
+class BenchTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_transient_deck(self):
+        netlist = self.folder / "cells.spice"
+        netlist.write_text(".subckt rectifier_core a\n.ends\n.subckt lmatch a\n.ends\n.subckt coil a b\n.ends\n")
+        header = self.folder / "header.spice"
+        header.write_text(".temp 27\n")
+        deck = Path(bench.transient_deck(str(self.folder), str(header), str(netlist), 1.5, -7.5))
+        lines = deck.read_text().splitlines()
+        includes = [line.split()[1] for line in lines if line.lower().startswith(".include")]
+        # The kit and cell copies go, the top level and measurement stay
+        self.assertFalse(any(line.lower().startswith(".lib") for line in lines))
+        self.assertEqual(includes[:2], [str(header), str(netlist)])
+        self.assertTrue(any(path.endswith("spice/harvester.spice") for path in includes))
+        self.assertTrue(any(path.endswith("bench/measure.inc") for path in includes))
+        self.assertFalse(any(path.endswith(("coil.spice", "lmatch.spice", "rectifier_core.spice")) for path in includes))
+        # The run's own point comes last, so it wins over the deck's defaults
+        self.assertEqual(lines[-3:], [".param vdd=1.5", ".param pin_dbm=-7.5", ".end"])
+
+    def test_missing_environment_fails(self):
+        saved = {name: value for name, value in bench.os.environ.items() if name.startswith("SIGNOFF_")}
+        for name in saved:
+            del bench.os.environ[name]
+        self.addCleanup(bench.os.environ.update, saved)
+        argv = sys.argv
+        sys.argv = ["bench.py"]
+        self.addCleanup(setattr, sys, "argv", argv)
+        self.assertEqual(bench.main(), 1)
 
 
 if __name__ == "__main__":
