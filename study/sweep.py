@@ -57,38 +57,39 @@ def transistor_rows(folder, misses, pairs):
     return rows
 
 
-def model_rows(folder, misses):
-    rows = []
+def cell_runs(folder, bench, log_name):
+    """Each corner and cell's run of a bench without a power sweep."""
     for corner in CORNERS:
         for vdd in CELLS:
             run = "%s_vdd_%.1f" % (corner, vdd)
-            log = os.path.join(folder, "spec", "model_curve", run, "command.log")
-            figures = read_figures(log) if os.path.exists(log) else {}
-            if not figures:
-                misses.append("model %s: no figures" % run)
-            for power in SWEEP_DBM:
-                suffix = "_" + power_label(power)
-                values = [figures.get("pce_model%s_pct" % suffix, math.nan),
-                          figures.get("s11_model%s_db" % suffix, math.nan)]
-                losses = {name: figures.get("loss_%s%s_pts" % (name, suffix), math.nan) for name in LOSSES}
-                values += [losses[name] for name in ("reflection", "l1", "gate_path", "conduction", "reverse")]
-                # Other is the bias and the harmonics that leave through the port
-                values.append(losses["bias"] + losses["harmonics"])
-                rows.append([corner, "%.1f" % vdd, "%g" % power] + [number(v) for v in values])
+            log = os.path.join(folder, "spec", bench, run, log_name)
+            yield corner, vdd, run, (read_figures(log) if os.path.exists(log) else {})
+
+
+def model_rows(folder, misses):
+    rows = []
+    for corner, vdd, run, figures in cell_runs(folder, "model_curve", "command.log"):
+        if not figures:
+            misses.append("model %s: no figures" % run)
+        for power in SWEEP_DBM:
+            suffix = "_" + power_label(power)
+            values = [figures.get("pce_model%s_pct" % suffix, math.nan),
+                      figures.get("s11_model%s_db" % suffix, math.nan)]
+            losses = {name: figures.get("loss_%s%s_pts" % (name, suffix), math.nan) for name in LOSSES}
+            values += [losses[name] for name in ("reflection", "l1", "gate_path", "conduction", "reverse")]
+            # Other is the bias and the harmonics that leave through the port
+            values.append(losses["bias"] + losses["harmonics"])
+            rows.append([corner, "%.1f" % vdd, "%g" % power] + [number(v) for v in values])
     return rows
 
 
 def idle_rows(folder, misses):
     rows = []
-    for corner in CORNERS:
-        for vdd in CELLS:
-            run = "%s_vdd_%.1f" % (corner, vdd)
-            log = os.path.join(folder, "spec", "idle", run, "run.log")
-            figures = read_figures(log) if os.path.exists(log) else {}
-            values = [figures.get(name, math.nan) for name in ("drain_na", "bias_na")]
-            if any(math.isnan(value) for value in values):
-                misses.append("idle %s: %s" % (run, "no run log" if not os.path.exists(log) else "a figure is missing"))
-            rows.append([corner, "%.1f" % vdd] + [number(v) for v in values] + [run])
+    for corner, vdd, run, figures in cell_runs(folder, "idle", "run.log"):
+        values = [figures.get(name, math.nan) for name in ("drain_na", "bias_na")]
+        if any(math.isnan(value) for value in values):
+            misses.append("idle %s: %s" % (run, "no figures" if not figures else "a figure is missing"))
+        rows.append([corner, "%.1f" % vdd] + [number(v) for v in values] + [run])
     return rows
 
 
