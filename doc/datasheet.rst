@@ -42,8 +42,9 @@ You place the drawn core (rectifier_core, 142 x 156 um) between two analog
 pads without ESD diodes, rf and grf, because both swing below vss. L1 runs on
 the board from the 50 ohm port to rf, and L2 from rf to grf. Tie vbias to vbat
 and the cell across vbat and vss. The IP needs no clock, enable or reference.
-It charges whenever the available power is above its sensitivity and drains
-the cell by under 320 nA when RF is off.
+It charges whenever the available power is above its sensitivity, and it
+draws under 320 nA from the cell when RF is off. Keep the input under the safe
+input power below, or accept more than 1.98 V across the rectifier devices.
 
 .. list-table:: External parts
    :header-rows: 1

@@ -109,8 +109,9 @@ view.
      - minor
      - Budgets per bench. A pce run of 1,000 cycles on the extracted core
        takes 74 to 134 s of one core (15 s on the schematic), the diode bench
-       about twice that. The whole CI run is recorded in the closing record of
-       each landing.
+       about twice that, and a model run its three block decks (about 15 s)
+       and one pce transient. The whole CI run is recorded in the closing
+       record of each landing.
      - CI time, recorded in the closing record of each landing
    * - S1
      - The gate feed resistors are RC lines at 915 MHz. Four resistor ends on

@@ -121,7 +121,8 @@ def print_model(report, suffix=""):
     print("icell_model%s_ua = %.4f" % (suffix, report["icell_ua"]))
     for name in LOSSES:
         print("loss_%s%s_pts = %.4f" % (name, suffix, report[name + "_pts"]))
-    # L2 alone, which the gate path holds
+    # Matching loss in all, and L2 alone, which the gate path holds
+    print("loss_matching%s_pts = %.4f" % (suffix, report["matching_pts"]))
     print("loss_l2%s_pts = %.4f" % (suffix, report["l2_pts"]))
     print("rf_model%s_v = %.4f" % (suffix, report["rf_v"]))
     print("gate_n_model%s_v = %.4f" % (suffix, report["gate_n_v"]))

@@ -269,6 +269,9 @@ class Harvester:
             "conduction_pts": points * conduction,
             "reverse_pts": points * reverse,
             "bias_pts": points * vdd * network.bias,
+            # Matching loss as the specification splits it: reflection, L1
+            # and the gate path
+            "matching_pts": points * (p_avail - p_harmonics - p_devices),
         }
 
 

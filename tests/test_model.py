@@ -125,6 +125,7 @@ class LossSplitTest(unittest.TestCase):
         self.assertAlmostEqual(report["reverse_pts"], 30, delta=0.05)
         self.assertAlmostEqual(report["pce_pct"], 0, places=6)
         self.assertAlmostEqual(loss_total(report), 100, places=6)
+        self.assertAlmostEqual(report["matching_pts"], 40, delta=0.03)
 
     def test_reflection_of_a_mismatch(self):
         # 150 ohm in all reflects |(150 - 50) / 200|^2 = 25 points

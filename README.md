@@ -71,9 +71,10 @@ largest pair there reads 2.01 V at tt and 2.08 V at ss_cold.
 
 ## Set-up
 
-The project needs ngspice, xschem, Magic, KLayout, Netgen, Python 3, the
-SKY130 kit under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off
-tool. Two commands do the rest:
+The project needs ngspice, xschem, Magic, KLayout, Netgen, Python 3 with
+NumPy and matplotlib (from PyPI), the SKY130 kit under `$PDK_ROOT` (sky130A)
+and `signoff`, the project's sign-off tool. `.ci/run` installs the packages
+that are missing. Two commands do the rest:
 
 ```
 make            # netlists, draws the core and runs the whole harvester, core extracted, at tt, 0 dBm, 1.2 V
