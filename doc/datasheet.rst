@@ -14,7 +14,7 @@ Energy Harvester Using Passively-Produced Adaptive Threshold Voltage
 Compensation" (Sections III to V).
 
 At 0 dBm into a 1.2 V cell it converts 55.5 to 57.4% of the available power
-at every corner, with its core drawn and extracted.
+at every corner, with its core drawn and extracted (CI signoff run).
 
 Block diagram
 -------------
@@ -33,7 +33,8 @@ Block diagram
 When rf swings low, M1 conducts from vss and charges the pump capacitor CR.
 When it swings high, M2 conducts from mid into the cell. Each gate swings in
 phase with rf, 1.3 (gate_p) and 1.5 (gate_n) times as far at tt, 0 dBm, about
-the divider taps tapp (0.59 V) and tapn (0.61 V) at a 1.2 V cell.
+the divider taps tapp (0.59 V) and tapn (0.61 V) at a 1.2 V cell (``make
+pins``, extracted).
 
 Using the IP
 ------------

@@ -372,3 +372,13 @@ once they are included. The fix was a harmonic balance over the carrier and
 two harmonics, with the network's response at 2 f0 and 3 f0 from the same AC
 block deck. The largest ff_hot error fell to 3.7 points, and the reverse
 leakage at tt, 0 dBm from 0.8 to under 0.01 points.
+
+Model's M1 sweep too narrow for a 1.5 V cell
+--------------------------------------------
+
+The first M1 block deck swept mid up to 2.2 V. With a 1.5 V cell at tt and
+5 dBm the solver needed mid above that, and the model bench stopped with
+"device law used outside its block simulation" (model curve of ``make
+sweep``). The law never extrapolates, so the run failed rather than read a
+wrong figure. The fix was to sweep mid up to vdd + 1.1 V and the gate up to
+vdd + 1.6 V, as the M2 deck already did relative to the cell.
