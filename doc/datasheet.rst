@@ -649,22 +649,25 @@ The reference circuit is a 130 nm design with one shared gate bias. SKY130's
    * - one gate node for both devices, one DC block and one bias
      - a DC block and a divider tap per gate, both fed from L2
      - with one gate, M2's body at vss and M1's n-well at vbat, a 1.5 V cell
-       puts 2.0 to 2.2 V across a gate and a body or drain at 5 dBm
+       puts 2.0 to 2.2 V across a gate and a body or drain at 5 dBm (hand
+       analysis, doc/design_review.rst, R1)
    * - M1's body at vbat, M2's at ground (no triple well)
      - both bodies at mid, M2 in an isolated p-well over a deep n-well at vbat
      - removes the gate-to-body stress and the body effect while a device
        conducts; M1's p+ to n-well current then no longer counts as charge
    * - bias from mid through an RF choke, or one divider tap at 690 mV
-     - taps at 0.61 and 0.59 V (1.2 V cell), 1.5% apart, each through its
-       own 2000 um poly feed
+     - taps at 0.61 and 0.59 V (1.2 V cell, operating point of the extracted
+       core), 1.5% apart, each through its own 2000 um poly feed
      - the tap separation sets the RF-off drain of the M2 and M1 stack,
        which has no body effect with the bodies at mid
    * - 200 um / 130 nm PMOS, 100 um / 130 nm NMOS
      - pfet_01v8_lvt 360 / 0.35 um, nfet_01v8_lvt 60 / 0.25 um
      - the PMOS needs L of 0.35 um or more, and the reference widths at
-       SKY130 lengths give 1.2 to 1.7 pF of gate, which the gate branch and
-       the match cannot absorb; the low-threshold devices (0.53 and -0.40 V
-       at tt) keep the -8 dBm sensitivity
+       SKY130 lengths give 1.2 to 1.7 pF of gate (hand analysis,
+       doc/design_review.rst, R5), which the gate branch and the match cannot
+       absorb; the low-threshold devices (0.53 and -0.40 V at tt, DC
+       simulation of the kit's models at 100 nA per square) keep the -8 dBm
+       sensitivity
    * - L2 of 60 nH (Section V)
      - L2 of 29 nH
      - keeps the branch below resonance with SKY130's gate and DC-block

@@ -366,7 +366,8 @@ analysis does. The model curve of ``make sweep`` on that version read within
 ff_hot, 1.2 V, from -7.5 to -2.5 dBm, with 6 to 11 points in reverse leakage.
 Its S11 agreed there within 0.3 dB, so the accepted power was right and the
 conversion was not. The conduction pulses put 2nd and 3rd harmonics of
-about 8% of the carrier on mid, and the charge balance, which weighs the
+8 to 9% of the carrier on mid (the harmonic model at ff_hot, -5 dBm, 1.2 V),
+and the charge balance, which weighs the
 exponential ends of the device currents, sets a different DC level at mid
 once they are included. The fix was a harmonic balance over the carrier and
 two harmonics, with the network's response at 2 f0 and 3 f0 from the same AC

@@ -70,8 +70,9 @@ sampled at 256 points:
   equals minus that harmonic of I2 - I1.
 
 The paper's analysis takes the input as a sinusoid (Section III). That is
-not enough here: the conduction pulses put 2nd and 3rd harmonics of about
-8% on mid, and the charge balance, which weighs the exponential parts of the
+not enough here: the conduction pulses put 2nd and 3rd harmonics of 8 to 9%
+of the carrier on mid (the model itself at ff_hot, -5 dBm, 1.2 V, on the
+blocks of ``make sweep``), and the charge balance, which weighs the exponential parts of the
 device currents, then sets a different DC level at mid (doc/design_failures.rst,
 Model without harmonics). The model solves from -25 dBm upward in 1 dB steps,
 each point starting from the last.
