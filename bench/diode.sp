@@ -11,6 +11,7 @@
 
 .control
 set duts = ( dut diode )
+set tied = ( diode )
 set gates = ( dut.gate_n dut.gate_p )
 set cycles = 1000
 .endc

@@ -63,6 +63,9 @@ bhold net 0 i=(v(mean)-v(memory))*5e-5*min(1,exp((v(meas_release)-time*f0)/3))
 *           vbat_T to ground, and 0 V ammeter vbias_T from vbat_T to vbias.
 *   cycles  RF cycles in the transient, at least 500 with a hold
 *   gates   held gate nets as TAG.NET, such as dut.gate_n (optional)
+*   tied    DUT tags whose gates are tied to mid inside (optional). Every
+*           other DUT must have the nets gate_n and gate_p, which the stress
+*           pairs read whether the gates are held or free.
 if $?duts eq 0
   echo "measurement void: duts is not set"
   quit 1
@@ -74,6 +77,29 @@ if $#meas_count eq 0
 end
 if $?gates eq 0
   set gates = ( )
+end
+if $?tied eq 0
+  set tied = ( )
+end
+foreach t $tied
+  set meas_owned = 0
+  foreach d $duts
+    strcmp meas_same $d $t
+    if $meas_same eq 0
+      set meas_owned = 1
+    end
+  end
+  if $meas_owned eq 0
+    echo "measurement void: tied names $t, which is no DUT tag"
+    quit 1
+  end
+  foreach g $gates
+    strstr meas_dot $g {$t}.
+    if $meas_dot eq 0
+      echo "measurement void: DUT $t is tied, but its gate $g is listed"
+      quit 1
+    end
+  end
 end
 let meas_cycles = 0
 if $?cycles
@@ -150,10 +176,24 @@ foreach g $gates
   echo "operating point: x$g at $&meas_value V"
 end
 
+* Mark the tied DUTs
+foreach d $duts
+  let meas_tied_$d = 0
+  foreach t $tied
+    strcmp meas_same $d $t
+    if $meas_same eq 0
+      let meas_tied_$d = 1
+    end
+  end
+end
+
 * Save what the figures need
 save v(meas_witness)
 foreach d $duts
   save i(vcell_$d) i(vbias_$d) i(v.xrf_{$d}.vsense) v(port_$d) v(vbat_$d) v(x{$d}.mid)
+  if meas_tied_$d eq 0
+    save v(x{$d}.gate_n) v(x{$d}.gate_p)
+  end
 end
 foreach g $gates
   save v(x$g)
@@ -183,6 +223,16 @@ foreach g $gates
   if meas_found ne meas_points
     echo "measurement void: x$g was not saved"
     quit 1
+  end
+end
+foreach d $duts
+  if meas_tied_$d eq 0
+    let meas_found = 0
+    let meas_found = length(v(x{$d}.gate_n)) + length(v(x{$d}.gate_p))
+    if meas_found ne 2*meas_points
+      echo "measurement void: DUT $d has no saved gate_n and gate_p, and tied does not list it"
+      quit 1
+    end
   end
 end
 
@@ -220,8 +270,9 @@ let meas_sin = sin(2*pi*meas_f0*time)
 
 * Measure each DUT
 * Figures of tag dut print bare (pce_pct), those of tag T with T before the
-* unit (pce_T_pct). The vectors pce_pct_T and settled_T stay in the transient
-* plot for figures of the deck's own.
+* unit (pce_T_pct). The vectors pce_pct_T, icell_ua_T, stress_v_T, the six
+* pairs such as m2_gate_vbat_v_T, drift_pct_T and settled_T stay in the
+* transient plot, settled or not, for figures of the deck's own.
 foreach d $duts
   strcmp meas_same $d dut
   if $meas_same eq 0
@@ -260,18 +311,13 @@ foreach d $duts
   let meas_incident = (meas_vre + 50*meas_ire)^2 + (meas_vim + 50*meas_iim)^2
 
   * Find the device terminals
-  * A DUT without a listed gate has that gate tied to mid.
-  set meas_gate_n = x{$d}.mid
-  set meas_gate_p = x{$d}.mid
-  foreach g $gates
-    strcmp meas_same $g {$d}.gate_n
-    if $meas_same eq 0
-      set meas_gate_n = x$g
-    end
-    strcmp meas_same $g {$d}.gate_p
-    if $meas_same eq 0
-      set meas_gate_p = x$g
-    end
+  * Every DUT reads its own gate nets, held or free, unless tied declares
+  * its gates at mid.
+  set meas_gate_n = x{$d}.gate_n
+  set meas_gate_p = x{$d}.gate_p
+  if meas_tied_$d eq 1
+    set meas_gate_n = x{$d}.mid
+    set meas_gate_p = x{$d}.mid
   end
   let meas_net_vss = 0*time
   let meas_net_vbat = v(vbat_$d)
@@ -330,6 +376,15 @@ foreach d $duts
 
   * Print the figures
   let settled_$d = meas_settled
+  let icell_ua_$d = 1e6*meas_icell
+  let stress_v_$d = meas_stress
+  let m1_gate_vss_v_$d = meas_gp_vss
+  let m1_gate_mid_v_$d = meas_gp_mid
+  let m1_mid_vss_v_$d = meas_mid_vss
+  let m2_gate_vbat_v_$d = meas_gn_vbat
+  let m2_gate_mid_v_$d = meas_gn_mid
+  let m2_mid_vbat_v_$d = meas_mid_vbat
+  let drift_pct_$d = meas_drift
   let pce_pct_$d = 0
   if meas_pavail gt 0
     let pce_pct_$d = 100*meas_vdd*meas_icell/meas_pavail

@@ -25,9 +25,20 @@ vbias_dut vbat_dut bias_dut 0
 
 .control
 
-* Print the figure even where the gate test fails
-let reference_pce = pce_pct_dut
-echo "free_gate_pce_pct = $&reference_pce"
+* Print the figures even where the gate test fails
+* The drift test still applies to them. Stress covers the whole run.
+let reference_value = pce_pct_dut
+echo "free_gate_pce_pct = $&reference_value"
+let reference_value = icell_ua_dut
+echo "free_gate_icell_ua = $&reference_value"
+let reference_value = stress_v_dut
+echo "free_gate_stress_v = $&reference_value"
+let reference_value = drift_pct_dut
+echo "free_gate_drift_pct = $&reference_value"
+foreach reference_pair m1_gate_vss m1_gate_mid m1_mid_vss m2_gate_vbat m2_gate_mid m2_mid_vbat
+  let reference_value = {$reference_pair}_v_dut
+  echo "free_gate_{$reference_pair}_v = $&reference_value"
+end
 
 * Trace the settling at every twentieth of the run
 * Each line gives the 100-cycle means that end at that cycle, so the last one

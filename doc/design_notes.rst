@@ -175,6 +175,17 @@ valid for that reason, since it keeps each gate at the mean that the circuit
 holds in exact arithmetic. The record is in design_failures.rst (Gate drift
 after the hold is released).
 
+The stress pairs read each DUT's own gate_n and gate_p nets, whether the
+gates are held or free. A DUT whose gates are tied to mid, such as the
+diode-tied reference of bench/diode.sp, must be listed in the deck's
+``tied`` variable, and a DUT with neither gate nets nor that listing voids
+the run. A free-gate deck therefore cannot read M2's gate to vbat as mid to
+vbat (tests/cases/stress_free_gates.sp). The reference bench also prints its
+free_gate figures (PCE, net charge, stress, the six pairs and the drift)
+when its gates fail the 2 mV test, as they must behind an element that moves
+the gate DC on purpose. Such a figure holds only where the drift test
+passes.
+
 Long reference run
 ------------------
 

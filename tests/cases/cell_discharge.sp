@@ -13,6 +13,7 @@ idischarge vbat vss 100u
 
 .control
 set duts = ( dut )
+set tied = ( dut )
 set cycles = 300
 .endc
 .include ../../bench/measure.inc

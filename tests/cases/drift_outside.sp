@@ -12,6 +12,7 @@ bcharge vss vbat i=100u*(1+5.6e-5*time*915e6)
 
 .control
 set duts = ( dut )
+set tied = ( dut )
 set cycles = 300
 .endc
 .include ../../bench/measure.inc

@@ -13,6 +13,7 @@ rbias vbias vss 15meg
 
 .control
 set duts = ( dut )
+set tied = ( dut )
 set cycles = 200
 .endc
 .include ../../bench/measure.inc

@@ -14,6 +14,7 @@ cfloat float vss 1p
 
 .control
 set duts = ( dut )
+set tied = ( dut )
 set cycles = 300
 .endc
 .include ../../bench/measure.inc

@@ -13,6 +13,7 @@ rnone none vss 1
 
 .control
 set duts = ( dut )
+set tied = ( dut )
 set cycles = 300
 .endc
 .include ../../bench/measure.inc

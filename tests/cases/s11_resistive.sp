@@ -11,6 +11,7 @@ rmid mid vss 1k
 
 .control
 set duts = ( dut )
+set tied = ( dut )
 set cycles = 300
 .endc
 .include ../../bench/measure.inc

@@ -23,6 +23,7 @@ bcharge vss vbat i=100u*(1+1e-4*time*915e6)
 
 .control
 set duts = ( dut ref )
+set tied = ( dut ref )
 set cycles = 300
 .endc
 .include ../../bench/measure.inc

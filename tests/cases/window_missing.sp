@@ -10,6 +10,7 @@ rmid mid vss 1k
 
 .control
 set duts = ( dut )
+set tied = ( dut )
 .endc
 .include ../../bench/measure.inc
 

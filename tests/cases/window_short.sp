@@ -10,6 +10,7 @@ rmid mid vss 1k
 
 .control
 set duts = ( dut )
+set tied = ( dut )
 set cycles = 150
 .endc
 .include ../../bench/measure.inc

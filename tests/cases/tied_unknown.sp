@@ -1,0 +1,22 @@
+* Tied declaration that names no DUT
+* expect: void
+* expect: says tied names ref, which is no DUT tag
+.param pin_dbm=0 vdd=1.2
+
+.subckt load port vbat vbias vss
+rport port vss 150
+rmid mid vss 1k
+.ends load
+
+.control
+set duts = ( dut )
+set tied = ( ref )
+set cycles = 300
+.endc
+.include ../../bench/measure.inc
+
+xdut port_dut vbat_dut bias_dut 0 load
+xrf_dut port_dut rf_source dbm={pin_dbm}
+vcell_dut vbat_dut 0 {vdd}
+vbias_dut vbat_dut bias_dut 0
+.end
