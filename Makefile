@@ -15,7 +15,7 @@ all: main
 netlist: $(CELLS:%=netlist-%)
 
 # Netlist one leaf schematic
-$(CELLS:%=netlist-%): netlist-%: xschem/%.sch xschem/%.sym
+$(CELLS:%=netlist-%): netlist-%: xschem/%.sch xschem/%.sym kit
 	@mkdir -p $(BUILD) "$(HOME)/.xschem"
 	@rm -f $(BUILD)/$*.spice
 	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(BUILD) -N $*.spice $<
@@ -62,7 +62,7 @@ reference: netlist
 
 # Run the gate current check at two steps and two tolerances (outside CI)
 .PHONY: gate-current
-gate-current:
+gate-current: kit
 	@rm -rf $(BUILD)/gate_current && mkdir -p $(BUILD)/gate_current
 	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $(BUILD)/gate_current/.spiceinit
 	cd bench && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/gate_current ngspice -b gate_current.sp > $(CURDIR)/$(BUILD)/gate_current/gate_current.log 2>&1
@@ -115,7 +115,7 @@ reference-slow-m8dbm-extracted: netlist layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
-layout:
+layout: kit
 	@mkdir -p $(BUILD)
 	@rm -f $(BUILD)/rectifier_core.gds
 	$(MAGIC) layout/rectifier_core.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }
@@ -167,3 +167,13 @@ compact-fit:
 .PHONY: datasheet
 datasheet:
 	$(PYTHON) study/datasheet_plots.py --sweep doc/sweep.csv --model doc/model_sweep.csv --out doc
+
+# Kit check
+# Every target that reads the kit checks it first, because xschem and Magic
+# stop on a missing kit with no word of where they looked.
+KIT := sky130A
+.PHONY: kit
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set. Set it to the folder that holds the $(KIT) kit." >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/$(KIT)/libs.tech" || { echo "no $(KIT) kit under PDK_ROOT=$(PDK_ROOT): $(PDK_ROOT)/$(KIT)/libs.tech is missing" >&2; exit 1; }
+

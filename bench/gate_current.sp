@@ -1,8 +1,8 @@
 * Rectifier gate current against the time step
 .param f0=915e6 vdd=1.2
 
-* Kit models at the fast corner and 70 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+* Kit models at the fast corner and 70 C (ngspice expands $PDK_ROOT)
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .temp 70
 
 * Drive mid and each gate as at ff_hot, 0 dBm, 1.2 V

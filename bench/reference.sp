@@ -2,8 +2,8 @@
 .param pin_dbm=0 vdd=1.2 cycles=50000
 .csparam reference_cycles={cycles}
 
-* Kit models and blocks, for a run by hand
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Kit models and blocks, for a run by hand (ngspice expands $PDK_ROOT)
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/coil.spice
 .include ../build/lmatch.spice
 .include ../build/rectifier_core.spice

@@ -74,7 +74,10 @@ largest pair there reads 2.01 V at tt and 2.08 V at ss_cold.
 The project needs ngspice, xschem, Magic, KLayout, Netgen, Python 3 with
 NumPy and matplotlib (from PyPI), the SKY130 kit under `$PDK_ROOT` (sky130A)
 and `signoff`, the project's sign-off tool. `.ci/run` installs the packages
-that are missing. Two commands do the rest:
+that are missing. Set `PDK_ROOT` to the folder that holds sky130A (here
+/opt/pdk). Every target that reads the kit checks it first and stops with the
+folder it looked in, and the bench decks name the kit through `$PDK_ROOT` for
+runs by hand. Two commands do the rest:
 
 ```
 make            # netlists, draws the core and runs the whole harvester, core extracted, at tt, 0 dBm, 1.2 V
