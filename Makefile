@@ -41,6 +41,7 @@ test: unit signoff
 unit: netlist
 	$(PYTHON) tests/check_netlist.py
 	$(PYTHON) tests/run_tests.py
+	$(PYTHON) tests/test_runs.py
 	$(PYTHON) tests/test_model.py
 	$(PYTHON) tests/test_datasheet_plots.py
 	@rm -rf $(BUILD)/datasheet && mkdir -p $(BUILD)/datasheet

@@ -109,11 +109,15 @@ the DC operating point with no mismatch sample, so the results repeat
 exactly. An extracted pce run takes about 90 s of one core (up to 130 s
 while eight runs share the machine), a schematic one about 15 s.
 
-In the extracted runs ``signoff sim`` still words its verdicts as "met on
-the schematic" or "missed on the schematic", because lmatch and the coil
-have no layout. The closing line of each run names the cells that were
-simulated from schematics, and rectifier_core is among them only with
-``--schematic``. The scripts read the view from that line.
+The scripts read each run's figures from its spec/values.csv, and the
+figures that no row uses (the terminal pairs, bias and drift) from the
+bench's own ``name = value`` lines in each run.log. A missing or garbled file
+fails the study (tests/test_runs.py). In the extracted runs ``signoff sim``
+still words its verdicts as "met on the schematic" and values.csv gives
+"schematic" as the netlist, because lmatch and the coil have no layout. The
+scripts therefore read the view from the netlists folder of the run, which
+holds rectifier_core.schematic.spice only with ``--schematic``. A study's
+"missed" means that a figure lies outside the locked bound of its row.
 
 Safe input power
 ----------------

@@ -73,7 +73,7 @@ def main():
             for row in point[4]:
                 verdict = result["rows"].get(row)
                 if verdict is None:
-                    misses.append((crossing[0], point[0], row, "not judged", said or "signoff printed no verdict"))
+                    misses.append((crossing[0], point[0], row, "not judged", said or "no figure in values.csv"))
                 elif not verdict["status"].startswith("met"):
                     figure = verdict["text"] if verdict["status"] != "not measured" else f"no figure; the bench said: {said}"
                     misses.append((crossing[0], point[0], row, verdict["status"], figure))
@@ -83,7 +83,7 @@ def main():
             lines.append([crossing[0], bench] + values + [", ".join(held), ", ".join(f"{miss[2]} ({miss[3]})" for miss in misses[first_miss:])])
     header = ["Crossing", "Bench", "PCE (%)", "Cell current (uA)", "S11 (dB)", "Stress (V)", "Drain (nA)", "Bias (nA)", "Rows and limits", "Missed"]
     figures = table(header, lines)
-    missed_rows = table(["Crossing", "Bench", "Row", "Verdict", "signoff's figure"], [list(miss) for miss in misses]) if misses else "No row missed.\n"
+    missed_rows = table(["Crossing", "Bench", "Row", "Verdict", "Figure"], [list(miss) for miss in misses]) if misses else "No row missed.\n"
 
     # Write the tables and the commands
     seconds = sum(result["seconds"] for result in results.values())

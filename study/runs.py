@@ -1,5 +1,7 @@
 # Study runs through signoff sim
 
+import csv
+import math
 import re
 import subprocess
 import sys
@@ -13,56 +15,183 @@ CONFIG = "study/harvester.toml"
 
 LIMITS = "signoff/harvester.limits.toml"
 
-ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
-RUN = re.compile(r"^(\w+) (\S+) ([^:]*): (.*)$")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+AT_KEYS = ("pin_dbm", "vdd", "temp", "cycles")
+NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
+
+
+class RunError(Exception):
+    pass
 
 
 def limits():
     """Return each row's bound from the locked table, as signoff words it."""
     bounds = {}
-    with open(ROOT / LIMITS, "rb") as file:
-        for row in tomllib.load(file)["spec"]:
-            words = []
-            if "min" in row:
-                words.append(f"at least {row['min']:g}")
-            if "max" in row:
-                words.append(f"at most {row['max']:g}")
-            bounds[row["name"]] = f"{' and '.join(words)} {row.get('unit', '')}".strip()
+    for row in spec_rows().values():
+        words = []
+        if "min" in row:
+            words.append(f"at least {row['min']:g}")
+        if "max" in row:
+            words.append(f"at most {row['max']:g}")
+        bounds[row["name"]] = f"{' and '.join(words)} {row.get('unit', '')}".strip()
     return bounds
 
 
+def spec_rows():
+    """Return the rows of the locked table by name."""
+    with open(ROOT / LIMITS, "rb") as file:
+        return {row["name"]: row for row in tomllib.load(file)["spec"]}
+
+
+def corner_names(config=CONFIG):
+    """Return every corner name of the locked table and the configuration, longest first."""
+    names = []
+    for path in (ROOT / LIMITS, ROOT / config):
+        with open(path, "rb") as file:
+            names += [corner["name"] for corner in tomllib.load(file).get("corner", [])]
+    return sorted(set(names), key=len, reverse=True)
+
+
 def number(text):
-    """Return a printed figure as a float, or None where signoff printed none."""
-    try:
-        return float(text)
-    except ValueError:
+    """Return a printed figure as a float, or None where the bench printed nan."""
+    if text.strip().lower() in ("", "nan"):
         return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise RunError(f"'{text}' is no number") from None
+    return value if math.isfinite(value) else None
 
 
-def read_output(text):
-    """Return the figures of each run, the row verdicts and signoff's closing line."""
-    runs = []
-    rows = {}
-    closing = ""
-    for line in text.splitlines():
-        if found := ROW.match(line):
-            rows[found.group(1)] = {"status": found.group(2), "text": found.group(3)}
-        elif line.startswith("Not a sign-off"):
-            closing = line
-        elif found := RUN.match(line):
-            point = found.group(3).split()
-            figures = [item.strip() for item in found.group(4).split(",")]
-            if not all("=" in item for item in point + figures):
-                continue
-            point = dict(item.split("=", 1) for item in point)
-            figures = dict(item.split("=", 1) for item in figures)
-            runs.append({
-                "bench": found.group(1),
-                "corner": found.group(2),
-                "point": {key: float(value) for key, value in point.items()},
-                "figures": {key: number(value) for key, value in figures.items()},
-            })
-    return runs, rows, closing
+def read_values(out):
+    """Return the rows of OUT/spec/values.csv as dictionaries with a float value or None."""
+    path = Path(out) / "spec" / "values.csv"
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    with open(path, newline="") as file:
+        lines = list(csv.reader(file))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise RunError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    rows = []
+    for number_of_line, line in enumerate(lines[1:], 2):
+        if len(line) != len(VALUES_HEADER):
+            raise RunError(f"{path}, line {number_of_line}: {len(line)} fields")
+        row = dict(zip(VALUES_HEADER, line))
+        try:
+            row["value"] = number(row["value"])
+        except RunError as error:
+            raise RunError(f"{path}, line {number_of_line}: {error}") from None
+        rows.append(row)
+    return rows
+
+
+def read_log(path):
+    """Return the bench's own 'name = value' figures of one run.log, a value of nan as None."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    figures = {}
+    for number_of_line, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        found = FIGURE_LINE.match(line.strip())
+        if not found:
+            continue
+        name, text = found.groups()
+        if name in figures:
+            raise RunError(f"{path}, line {number_of_line}: {name} printed twice")
+        try:
+            figures[name] = number(text)
+        except RunError as error:
+            raise RunError(f"{path}, line {number_of_line}: {error}") from None
+    return figures
+
+
+def read_point(folder_name, corners, keys=AT_KEYS):
+    """Split a run folder's name, such as ss_cold_pin_dbm_5.0_vdd_1.5, into its corner and point."""
+    item = re.compile(f"({'|'.join(sorted(map(re.escape, keys), key=len, reverse=True))})_({NUMBER})(?:_|$)")
+    for corner in corners:
+        if folder_name.startswith(corner + "_"):
+            rest = folder_name[len(corner) + 1:]
+            point = {}
+            while rest:
+                found = item.match(rest)
+                if not found:
+                    raise RunError(f"run folder {folder_name}: cannot read the point at '{rest}'")
+                point[found.group(1)] = float(found.group(2))
+                rest = rest[found.end():]
+            return corner, point
+    raise RunError(f"run folder {folder_name}: no known corner")
+
+
+def folder_name(where):
+    """Return the run folder's name of a values.csv place, such as 'tt pin_dbm=0.0 vdd=1.2'."""
+    return where.replace(" ", "_").replace("=", "_")
+
+
+def read_runs(out, bench, config=CONFIG, keys=AT_KEYS):
+    """Return the figures of every run of one bench under OUT.
+
+    Figures that a row uses come from spec/values.csv, the others from the
+    bench's own lines in each run.log. A run folder without a log, a garbled
+    line or a values.csv row of no run raises RunError.
+    """
+    out = Path(out)
+    rows = read_values(out)
+    figure_of = {name: row["figure"].split(".", 1)[1] for name, row in spec_rows().items()
+                 if row["figure"].startswith(bench + ".")}
+    folders = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir())
+    if not folders:
+        raise RunError(f"{out / 'spec' / bench} holds no run")
+    corners = corner_names(config)
+    runs = {}
+    for folder in folders:
+        corner, point = read_point(folder.name, corners, keys)
+        runs[folder.name] = {"bench": bench, "corner": corner, "point": point, "folder": folder,
+                             "figures": read_log(folder / "run.log")}
+    for row in rows:
+        if row["row"] not in figure_of:
+            continue
+        name = folder_name(row["where"])
+        if name not in runs:
+            raise RunError(f"{out / 'spec' / 'values.csv'}: row {row['row']} at '{row['where']}' has no run folder")
+        runs[name]["figures"][figure_of[row["row"]]] = row["value"]
+    return list(runs.values())
+
+
+def verdicts(out):
+    """Return each row's verdict over the runs under OUT, from values.csv and the locked bounds.
+
+    A row is missed where a figure lies outside its bound, and not measured
+    where a run printed none.
+    """
+    table = spec_rows()
+    found = {}
+    for row in read_values(out):
+        spec = table.get(row["row"])
+        if spec is None:
+            raise RunError(f"{out}: values.csv names {row['row']}, which the locked table lacks")
+        value = row["value"]
+        if value is None:
+            status = "not measured"
+        elif ("min" in spec and value < spec["min"]) or ("max" in spec and value > spec["max"]):
+            status = "missed"
+        else:
+            status = "met"
+        text = "no figure" if value is None else f"{value:g} {row['unit']} at {row['where']}"
+        rank = {"met": 0, "missed": 1, "not measured": 2}[status]
+        if row["row"] not in found or rank > found[row["row"]]["rank"]:
+            found[row["row"]] = {"status": status, "text": text, "rank": rank}
+    return found
+
+
+def view_of(out):
+    """Return the view of rectifier_core that signoff simulated under OUT."""
+    netlists = Path(out) / "netlists"
+    if (netlists / "rectifier_core.schematic.spice").is_file():
+        return "schematic"
+    if (netlists / "rectifier_core.spice").is_file():
+        return "extracted"
+    return "unknown"
 
 
 def bench_notes(folder):
@@ -76,31 +205,38 @@ def bench_notes(folder):
     return notes
 
 
-def simulate(name, bench, corner, at, out, schematic):
-    """Run one signoff sim on one core and return what it printed."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+def simulate(name, bench, corner, at, out, schematic, config=CONFIG, root=ROOT):
+    """Run one signoff sim on one core and return the figures of its run folders."""
+    command = ["signoff", "sim", config, bench, "--corner", corner]
     for key, values in at.items():
         command += ["--at", f"{key}=" + ",".join(f"{value:g}" for value in values)]
     command += ["--samples", "0", "-j", "1", "--out", str(out)]
     if schematic:
         command.append("--schematic")
     start = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     seconds = time.monotonic() - start
-    (ROOT / out).mkdir(parents=True, exist_ok=True)
-    (ROOT / out / "signoff.log").write_text(result.stdout + result.stderr)
-    runs, rows, closing = read_output(result.stdout)
-    return {
+    folder = Path(root) / out
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "signoff.log").write_text(result.stdout + result.stderr)
+    found = {
         "name": name,
         "command": " ".join(command),
         "returncode": result.returncode,
         "seconds": seconds,
-        "runs": runs,
-        "rows": rows,
-        "closing": closing,
-        "notes": bench_notes(ROOT / out),
-        "error": "" if runs else (result.stdout + result.stderr).strip()[-2000:],
+        "runs": [],
+        "rows": {},
+        "view": view_of(folder),
+        "notes": bench_notes(folder),
+        "error": "",
     }
+    try:
+        found["runs"] = read_runs(folder, bench, config, tuple(AT_KEYS) + tuple(at))
+        found["rows"] = verdicts(folder)
+    except RunError as error:
+        found["runs"] = []
+        found["error"] = f"{error}; signoff said: " + (result.stdout + result.stderr).strip()[-2000:]
+    return found
 
 
 def simulate_all(jobs, tasks):
@@ -119,12 +255,8 @@ def simulate_all(jobs, tasks):
 
 
 def view(results):
-    """Return the view of rectifier_core that signoff named, or 'unknown' if the runs disagree."""
-    views = set()
-    for result in results.values():
-        plain = re.match(r"Not a sign-off\. Schematic of ([^;]*);", result["closing"])
-        if result["closing"]:
-            views.add("schematic" if plain and "rectifier_core" in plain.group(1).split(", ") else "extracted")
+    """Return the view of rectifier_core that every run used, or 'unknown' if they disagree."""
+    views = {result["view"] for result in results.values()}
     return views.pop() if len(views) == 1 else "unknown"
 
 

@@ -83,14 +83,15 @@ def unsafe(result):
 
 def upward(name, corner, cell, grid, out, schematic):
     """Run a sweep one point at a time from the bottom, stopping at the first unsafe point."""
-    found = {"name": name, "commands": [], "seconds": 0.0, "runs": [], "notes": {}, "closing": "", "error": "", "returncode": 0}
+    found = {"name": name, "commands": [], "seconds": 0.0, "runs": [], "notes": {}, "view": "unknown", "error": "", "returncode": 0}
     for power in grid:
         result = simulate(f"{name} {power:g} dBm", "pce", corner, {"pin_dbm": [power], "vdd": [cell]}, out / f"{name}_{power:g}dbm", schematic)
         found["commands"].append(result["command"])
         found["seconds"] += result["seconds"]
         found["runs"] += result["runs"]
         found["notes"].update(result["notes"])
-        found["closing"] = result["closing"] or found["closing"]
+        if result["view"] != "unknown":
+            found["view"] = result["view"]
         if not result["runs"]:
             found["error"] = result["error"]
             found["returncode"] = result["returncode"]

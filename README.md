@@ -98,11 +98,11 @@ that everything that failed is on the pending list.
 | spice/ | board coil model, top level `harvester` and the diode-tied reference `harvester_diode` |
 | bench/ | ngspice benches (pce, diode, idle, reference) and the shared measurement include |
 | model/ | behavioural model, its command bench and its block decks (model/decks) |
-| tests/ | netlist check, measurement tests (tests/cases), model and plot tests, planted faults (tests/faults) |
+| tests/ | netlist check, measurement tests (tests/cases), study run reader test, model and plot tests, planted faults (tests/faults) |
 | signoff/ | configuration, locked limits, open items |
 | layout/ | Magic Tcl script of the drawn core, layout picture script |
-| study/ | configuration and scripts of the studies outside CI |
-| doc/ | datasheet, model, design review, design notes, design failures, layout note, studies, sweep tables and plots |
+| study/ | configuration and scripts of the studies outside CI, and the patches of the stress attempts (study/stress) |
+| doc/ | datasheet, model, design review, design notes, design failures, layout note, studies, sweep tables and plots, stress attempt records (doc/stress) |
 
 ## Pins
 
