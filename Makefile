@@ -169,7 +169,7 @@ compact-fit:
 datasheet:
 	$(PYTHON) study/datasheet_plots.py --sweep doc/sweep.csv --model doc/model_sweep.csv --out doc
 
-# Kit check
+# Kit check, stress attempts
 # Every target that reads the kit checks it first, because xschem and Magic
 # stop on a missing kit with no word of where they looked.
 KIT := sky130A
@@ -178,3 +178,9 @@ kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set. Set it to the folder that holds the $(KIT) kit." >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/$(KIT)/libs.tech" || { echo "no $(KIT) kit under PDK_ROOT=$(PDK_ROOT): $(PDK_ROOT)/$(KIT)/libs.tech is missing" >&2; exit 1; }
 
+# Run the stress attempts, each on a patched copy under build/stress (outside CI)
+# Records: doc/stress/*.rst. ATTEMPTS picks some by name.
+STRESS_JOBS ?= 2
+.PHONY: stress-attempts
+stress-attempts: kit
+	$(PYTHON) study/stress_attempts.py $(ATTEMPTS) --jobs $(STRESS_JOBS)

@@ -89,6 +89,11 @@ of 120 minutes).
      - 2 each
      - not run
      - 14 to 26 min each
+   * - ``make stress-attempts``
+     - the stress attempts, each on a patched copy (records in doc/stress)
+     - 40
+     - 76 min (38 min of wall time, two at once)
+     - not run
 
 The variables of these targets are:
 

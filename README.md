@@ -153,4 +153,5 @@ that made them.
 | `make sweep` | PCE, S11, net current and stress against input power, every corner and cell, with the model and the RF-off bench | doc/sweep.csv, doc/model_sweep.csv, doc/stress_pairs.csv, doc/idle.csv, doc/studies.rst |
 | `make datasheet` | redraws the datasheet plots from the sweep tables | doc/datasheet.rst |
 | `make compact-fit` | fits an EKV law to M1's block simulation of the sweep | doc/design_failures.rst |
+| `make stress-attempts` | the stress attempts, each on a patched copy of the project, extracted (`ATTEMPTS=NAME` for some) | doc/stress/ |
 | `make netlist` | netlists the schematics into build/ | |
