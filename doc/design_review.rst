@@ -6,11 +6,13 @@ was raised against the plan and the specification later. Each finding is
 listed below with the case that fails, its severity, what was done, and the
 test or run that covers it. Findings R1 to R10 come from the first review and
 S1 to S3 from that further set. Findings D1 to D7 come from the second
-round, a review of the plan as revised after the first cut, and have a table
-of their own. Where the fix is not built yet, the item is on
-``signoff/pending``. Figures are from the extracted core, in the last
-``signoff run signoff/harvester.toml``, unless the row names another run or
-view.
+round, a review of the plan as revised after the first cut, G1 to G5 from
+the third, on the gate drive after the specification, and L1 to L5 from the
+fourth, on the first limiter plan. Each round has a table of its own. Where
+a row of the specification is not met, the item is on ``signoff/pending``,
+and where a covering test or run is not built yet, the table says so.
+Figures are from the extracted core, in the last ``signoff run
+signoff/harvester.toml``, unless the row names another run or view.
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +257,206 @@ test is still being built name the test and give no outcome.
        the extracted core. Done: every row but the out-of-reach stress row
        holds at all nine crossings on the extracted core.
      - doc/studies.rst, Crossings and Safe input power
+
+Third round
+-----------
+
+The plan for revising the gate drive after the specification was reviewed
+across ordinary operation, limits and mode changes, and budgets. Each
+finding was checked against the figures of the extracted core (``make
+sweep``, the pin table in README.md and bench/measure.inc). Gn is gate_n's
+peak over vbat and Gp is minus gate_p's trough, each device's peak drive
+while it conducts, and s is tapn - tapp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - ff_hot, both cells, -20 to -12.5 dBm, which no run reaches because
+       the sweep starts at -10 dBm. Below sensitivity both gates swing about
+       the RF-off level of mid, which multiplies the RF-off stack leakage by
+       about sqrt(I0(Acn/nVt) I0(Acp/nVt)). The estimate is -0.6 uA at
+       -20 dBm and -1.9 uA at -15 dBm into 1.5 V, and -1.5 uA at -15 dBm
+       into 1.2 V. A 500 nA goal then leaves the stack a few tens of nA,
+       against 191 nA today.
+     - serious
+     - The drain under weak RF is swept from -20 dBm in 2.5 dB steps (1 dB
+       near sensitivity), both cells and every corner, before a lever is
+       chosen. The lasting fix is compensation that acts only while mid
+       reaches the rails, which needs a loop.
+     - the weak-RF sweep from -20 dBm in ``make sweep`` (not built yet);
+       a row at the worst point once it is met
+   * - G2
+     - ss_cold, 0 dBm, 1.2 V: the M2 gate to vbat and M1 gate to vss pairs
+       read 2.08 and 2.00 V, and both must reach 1.93 V. For gates
+       symmetric about their taps, M2 gate to vbat is Gn + 2 (vbat - tapn)
+       and M1 gate to vss is Gp + 2 tapp, so gain, widths and drops only
+       move stress from one device to the other. Their sum,
+       2 vbat - 2 s + Gn + Gp, must fall by 0.22 V. At 1.5 V the same
+       identity caps each peak drive near 0.48 V whatever the gain.
+     - serious
+     - The revision is costed in tap positions and peak drives by these
+       identities: the tap common mode balances the two devices, then s or
+       the drives pay for the sum. The 1.5 V rating and the 5 dBm row need
+       the RF limited, which is the limiter's work.
+     - stress_0dbm, a project row at 0 dBm into 1.2 V at every corner (not
+       built yet); stress at 0 dBm in the crossings record
+       (doc/studies.rst); the safe input power table
+   * - G3
+     - ss_cold, 0 dBm, 1.2 V, stress over the whole run. A gate DC level
+       set by the RF through a resistive path cannot follow the 100-cycle
+       ramp. With a 200-cycle time constant 79% of the move is still
+       missing when the ramp ends (about 2.05 V), and the path loads the
+       gate with at least its capacitance over the time constant (10 uS for
+       200 cycles, 200 uS for 10 cycles, about 17 points at 0 dBm).
+     - serious
+     - The gate DC stays static. Any action that depends on the RF goes on
+       the gain or the input, through a small control node outside the
+       gates' DC path, with an attack of about 10 cycles, and stress is
+       judged over the whole run from RF turn-on.
+     - the stress rows, taken over the whole run; the gate clamp attempt
+       (doc/stress/gate_clamps.rst); the limiter set-point study (not built
+       yet)
+   * - G4
+     - Any free-gate deck. bench/measure.inc took a DUT without listed
+       gates as having both gates at mid, so M2 gate to vbat (2.08 V at
+       ss_cold) would read as mid to vbat (1.66 V), a false pass. The hold
+       also hides a rectified gate offset: 100 mV of offset shows as about
+       0.6 mV before the release, inside the 2 mV test.
+     - serious
+     - Done for the stress pairs: every DUT's pairs read its own gate_n and
+       gate_p, held or free. A DUT whose gates are tied to mid must be
+       listed in the deck's ``tied`` variable (bench/diode.sp lists the
+       diode-tied reference), and a DUT with neither voids the run. Any
+       nonlinear element on a gate gets an extracted run without the hold,
+       of five gate time constants, at ss_cold, -8 dBm and tt, 0 dBm.
+     - tests/cases stress_free_gates, gate_nets_missing, tied_held,
+       tied_unknown and kept_figures; the free-gate reference runs of the
+       gate clamp attempt (doc/stress/gate_clamps.rst)
+   * - G5
+     - tt and ss_cold, -7.5 to -2.5 dBm. The model fixes each gate's mean
+       at its tap, so a detector, clamp or device path that moves the mean
+       breaks model_agreement. L2 of 22 nH in place of 29 nH moved PCE at
+       tt, -8 dBm by 10.7 points.
+     - serious
+     - Before any element that moves a gate mean, the model solves the
+       gate means by charge balance, with that element's I-V from a block
+       deck at the same corner. Elements on the gain or the input enter the
+       model's network or a block deck (D3). The design has no such element
+       yet, so the solver is not built.
+     - model_agreement
+
+Two further findings came from checks of the extracted core rather than
+from the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 32 20
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - tt, 0 dBm, 1.2 V. The model reads S11 of -15.6 dB against the
+       transistors' -12.9 dB, and its loss split puts 29.0 points in
+       conduction and 2.7 in reflection, where an energy balance of the
+       transistor run finds 25.5 and 5.4. The PCE agrees because the two
+       errors offset.
+     - minor
+     - None in the model yet. The split is to be checked against the
+       transistor energy balance at every sweep point before the model is
+       used to choose a lever.
+     - model_agreement (PCE only); ``make loss-split`` (not built yet)
+   * - ss_cold, -8 dBm, 1.2 V. The gate-end feed sections lose 12.4 points,
+       four times both devices together, so they set the sensitivity and
+       with it the gain that the -8 dBm row needs. Each feed is a
+       distributed RC line whose input conductance, about
+       sqrt(w C' / 2 R'), is near 15 uS extracted whatever its length.
+     - serious
+     - Lower the feed's C'/R'. A device in the DC path instead must hold the
+       1.98 V rule, must not rectify the gate swing, and its leakage sets
+       the gate DC.
+     - ``make loss-split`` (not built yet); charge_m8dbm on the extracted
+       core
+
+Fourth round
+------------
+
+The first limiter plan (a thick-oxide shunt from grf through a DC block to
+vss, set by a detector of the gate swing or of mid past vbat, with an attack
+of about 10 cycles) was reviewed with the same aim. The verdict was that the
+block cannot work as planned. The figures are hand estimates from the pin,
+stress and sweep tables of the extracted core. The RF-off drain, the load of
+a 100 kohm peak detector (about 1 point at 0 dBm and 3 points at -8 dBm),
+the area and the CI time were checked and found without fault. No limiter is
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - ss_cold and ff_hot, 5 dBm, 1.5 V. A shunt conductance G at grf gives
+       1/H = 0.64 + j w L2 G, so cutting the gate gain to r costs a lag of
+       arccos r. 1.98 V needs r = 0.65, a lag of 49 degrees and 4.5 mS, more
+       than the available power. rf collapses through L2, and the lagging
+       gates drive M2 and M1 backwards, so no charge flows.
+     - serious
+     - Cut the input in phase, with a linear shunt at rf, so that the gates
+       keep 1.56 times rf in phase with mid.
+     - the limiter set-point study, ``make limiter-setpoint`` (not built
+       yet); charge at 0 and 5 dBm into 1.5 V and stress_5dbm with the
+       limiter block (not built yet)
+   * - L2
+     - ss_cold, 0 dBm, 1.5 V. mid goes 0.41 V past vbat, inside the 0.48 V
+       that 1.98 V allows, while M2 gate to vbat reads 2.40 V, so a mid
+       detector stays idle. A detector on a gate charges through CBN and
+       shifts the gate DC by about 0.2 V for 10,000 cycles.
+     - serious
+     - Sense at grf the two pairs that fail: gate_p's peak over vss, and
+       vbat minus gate_n's trough.
+     - stress over the whole run with the limiter block (not built yet);
+       the gate hold stays valid because no gate DC moves
+   * - L3
+     - ss_cold, 5 dBm, 1.5 V. On the 100-cycle ramp the unlimited gate
+       amplitude grows 19 mV a cycle past the limit, so a 10-cycle loop
+       reads about 0.19 V high (2.17 V) over the run.
+     - serious
+     - Peak detection with an attack of two cycles or less and a slow
+       release. Stability is shown with a step in input power as well as
+       with the ramp.
+     - stress_5dbm from RF turn-on and a power-step run, both with the
+       limiter block (not built yet)
+   * - L4
+     - 0 dBm, 1.2 V, every corner. The window between a 1.93 V static
+       target and 1.98 V is 50 mV, under 4% of the gate amplitude. A
+       junction-referenced threshold drifts 0.10 to 0.14 V over 0 to 70 C,
+       and each 0.1 pF of idle load on grf raises the gate gain from 1.56 to
+       1.84 and stress to about 2.17 V.
+     - serious
+     - A reference whose error fits the window and whose current fits the
+       drain headroom, or a lower static target. The limiter's idle load is
+       sized into L2 and the match.
+     - pce_0dbm and stress_0dbm with the limiter in (the limiter block and
+       stress_0dbm are not built yet); the limiter set-point study (not
+       built yet)
+   * - L5
+     - 5 dBm, both cells. A thick-oxide NMOS shunt on a node that swings
+       from -2.0 to 2.15 V forward-biases its drain junction below -0.6 V
+       and puts about 2 mA into the substrate beside M2's deep n-well.
+     - serious
+     - DC-block both channel terminals and bias them near vbat through high
+       resistors, or use isolated p-wells, with a junction card for every
+       well.
+     - LVS and the pin table of the limiter block (not built yet)
