@@ -43,6 +43,8 @@ unit: netlist
 	$(PYTHON) tests/run_tests.py
 	$(PYTHON) tests/test_model.py
 	$(PYTHON) tests/test_datasheet_plots.py
+	$(PYTHON) tests/test_energy_balance.py
+	$(PYTHON) tests/test_studies.py
 	@rm -rf $(BUILD)/datasheet && mkdir -p $(BUILD)/datasheet
 	$(PYTHON) study/datasheet_plots.py --sweep doc/sweep.csv --model doc/model_sweep.csv --out $(BUILD)/datasheet
 
@@ -145,17 +147,20 @@ clean:
 
 # Sweep input power at every corner and both cells, extracted core (outside CI)
 # signoff sim exits non-zero here because the stress row is open, so the
-# runs are judged by study/sweep.py, which writes doc/sweep.csv and
-# doc/stress_pairs.csv, doc/model_sweep.csv from the model alone at the same
-# corners, and doc/idle.csv from the RF-off bench.
-SWEEP_POWERS := -10,-7.5,-5,-2.5,0,2.5,5
+# runs are judged by study/sweep.py. Its steps command adds 1 dB steps from
+# -9 dBm until every corner and cell charges, and its tables command writes
+# doc/sweep.csv, doc/stress_pairs.csv, doc/model_sweep.csv from the model
+# alone at the same corners, doc/idle.csv from the RF-off bench and
+# doc/weak_rf.csv, the drain under weak RF.
+SWEEP_POWERS := -20,-17.5,-15,-12.5,-10,-7.5,-5,-2.5,0,2.5,5
 .PHONY: sweep
 sweep: netlist layout
-	@rm -rf $(BUILD)/sweep $(BUILD)/sweep_model $(BUILD)/sweep_idle
+	@rm -rf $(BUILD)/sweep $(BUILD)/sweep_steps $(BUILD)/sweep_model $(BUILD)/sweep_idle
 	-$(SIGNOFF) sim study/harvester.toml pce --corner tt,ss_cold,ff_hot --at pin_dbm=$(SWEEP_POWERS) --at vdd=1.2,1.5 --samples 0 -j $(SWEEP_JOBS) --out $(BUILD)/sweep > $(BUILD)/sweep.log 2>&1
+	-$(PYTHON) study/sweep.py steps $(BUILD)/sweep --powers=$(SWEEP_POWERS) --out $(BUILD)/sweep_steps --jobs $(SWEEP_JOBS)
 	-$(SIGNOFF) sim study/harvester.toml model_curve --corner tt,ss_cold,ff_hot --at vdd=1.2,1.5 --samples 0 -j $(SWEEP_JOBS) --out $(BUILD)/sweep_model > $(BUILD)/sweep_model.log 2>&1
 	-$(SIGNOFF) sim study/harvester.toml idle --corner tt,ss_cold,ff_hot --at vdd=1.2,1.5 --samples 0 -j $(SWEEP_JOBS) --out $(BUILD)/sweep_idle > $(BUILD)/sweep_idle.log 2>&1
-	$(PYTHON) study/sweep.py $(BUILD)/sweep $(BUILD)/sweep_model --idle $(BUILD)/sweep_idle --out doc
+	$(PYTHON) study/sweep.py tables $(BUILD)/sweep $(BUILD)/sweep_model --powers=$(SWEEP_POWERS) --steps $(BUILD)/sweep_steps --idle $(BUILD)/sweep_idle --out doc
 
 # Fit an EKV law to M1's block simulation of the sweep (outside CI)
 .PHONY: compact-fit
@@ -167,3 +172,17 @@ compact-fit:
 .PHONY: datasheet
 datasheet:
 	$(PYTHON) study/datasheet_plots.py --sweep doc/sweep.csv --model doc/model_sweep.csv --out doc
+
+# Loss split, weak-RF drain estimate and limiter set point, extracted core (outside CI)
+WEAK_RF_POWERS := -20,-15,-12.5,-10
+.PHONY: loss-split weak-rf-estimate limiter-setpoint
+loss-split: netlist layout
+	$(PYTHON) study/loss_split.py --jobs $(STUDY_JOBS) --out $(BUILD)/loss_split
+
+weak-rf-estimate: netlist layout
+	@rm -rf $(BUILD)/weak_rf_pins
+	-$(SIGNOFF) sim study/harvester.toml pins --corner ff_hot --at pin_dbm=$(WEAK_RF_POWERS) --at vdd=1.2,1.5 --samples 0 -j $(STUDY_JOBS) --out $(BUILD)/weak_rf_pins > $(BUILD)/weak_rf_pins.log 2>&1
+	$(PYTHON) study/weak_rf.py $(BUILD)/weak_rf_pins --idle doc/idle.csv
+
+limiter-setpoint: netlist layout
+	$(PYTHON) study/limiter/setpoint.py --jobs $(STUDY_JOBS) --out $(BUILD)/limiter

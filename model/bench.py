@@ -17,7 +17,7 @@ from model.harvester import Harvester, DeviceLaw, Network, ModelError, loss_tota
 
 ROOT = blocks.ROOT
 PCE_DECK = os.path.join(ROOT, "bench", "pce.sp")
-SWEEP_DBM = (-10.0, -7.5, -5.0, -2.5, 0.0, 2.5, 5.0)
+SWEEP_DBM = (-20.0, -17.5, -15.0, -12.5, -10.0, -7.5, -5.0, -2.5, 0.0, 2.5, 5.0)
 LOSSES = ("reflection", "harmonics", "l1", "gate_path", "conduction", "reverse", "bias")
 
 

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Datasheet plots of the power sweep"""
+"""Datasheet plots and tables of the power sweep"""
 
-# The datasheet PNGs are drawn from the recorded sweep files (doc/sweep.csv
-# from the extracted core, doc/model_sweep.csv from the behavioural model),
-# and the PNGs are committed with them. Run make datasheet after either file
-# changes.
+# The datasheet PNGs and the marked tables of doc/datasheet.rst are drawn
+# from the recorded sweep files (doc/sweep.csv, doc/idle.csv and
+# doc/weak_rf.csv from the extracted core, doc/model_sweep.csv from the
+# behavioural model), and are committed with them. Run make datasheet after
+# any of them changes.
 
 import argparse
 import math
@@ -14,13 +15,22 @@ from pathlib import Path
 GENERATOR = "study/datasheet_plots.py"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CELLS = (1.2, 1.5)
-POWERS = (-10.0, -7.5, -5.0, -2.5, 0.0, 2.5, 5.0)
+POWERS = (-20.0, -17.5, -15.0, -12.5, -10.0, -7.5, -5.0, -2.5, 0.0, 2.5, 5.0)
 LIMITS = "signoff/harvester.limits.toml"
 LIMIT_ROW = "pce_0dbm"
 
 SWEEP_TEXT = ("corner", "run")
 SWEEP_COLUMNS = ("corner", "vdd", "pin_dbm", "pce_pct", "s11_db", "icell_ua", "stress_v", "run")
 MODEL_TEXT = ("corner",)
+IDLE_TEXT = ("corner", "run")
+IDLE_COLUMNS = ("corner", "vdd", "drain_na", "bias_na", "run")
+WEAK_TEXT = ("corner", "sensitivity_dbm", "worst_at_dbm", "run")
+WEAK_COLUMNS = ("corner", "vdd", "sensitivity_dbm", "worst_drain_na", "worst_at_dbm", "idle_drain_na",
+                "points_below", "run")
+TABLES = {
+    "net current": "doc/sweep.csv",
+    "drain": "doc/idle.csv and doc/weak_rf.csv",
+}
 MODEL_COLUMNS = ("corner", "vdd", "pin_dbm", "pce_model_pct", "s11_model_db", "reflection_pts",
                  "l1_pts", "gate_path_pts", "conduction_pts", "reverse_pts", "other_pts")
 
@@ -98,6 +108,107 @@ def parse_figure(field, where):
 
 def read_sweep(path):
     return read_table(path, SWEEP_COLUMNS, SWEEP_TEXT)
+
+
+def read_cells(path, columns, text_columns):
+    """Rows of a per-corner table keyed by (corner, vdd)."""
+    path = Path(path)
+    try:
+        lines = [(number, line.strip()) for number, line in enumerate(path.read_text().splitlines(), 1)]
+    except OSError as error:
+        raise SweepError(f"{path}: cannot read ({error.strerror})") from error
+    lines = [(number, line) for number, line in lines if line and not line.startswith("#")]
+    if not lines:
+        raise SweepError(f"{path}: no header line")
+    header = [name.strip() for name in lines[0][1].split(",")]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise SweepError(f"{path}: column {', '.join(missing)} missing from the header")
+    rows = {}
+    for number, line in lines[1:]:
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) != len(header):
+            raise SweepError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
+        row = {}
+        for name, field in zip(header, fields):
+            if name in text_columns:
+                row[name] = field
+            elif name in columns:
+                row[name] = parse_figure(field, f"{path}:{number}: {name}")
+        key = (row["corner"], row["vdd"])
+        if key in rows:
+            raise SweepError(f"{path}:{number}: {key[0]} at {key[1]:g} V appears twice")
+        rows[key] = row
+    return rows
+
+
+def read_idle(path):
+    return read_cells(path, IDLE_COLUMNS, IDLE_TEXT)
+
+
+def read_weak(path):
+    return read_cells(path, WEAK_COLUMNS, WEAK_TEXT)
+
+
+def current_text(value):
+    # Keep three figures without an exponent, as the table reads in uA
+    if math.isnan(value):
+        return "no figure"
+    if abs(value) >= 100:
+        return f"{value:.0f}"
+    if abs(value) >= 10:
+        return f"{value:.1f}"
+    return f"{value:.2f}"
+
+
+def list_table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" if cell else "     -" for cell in row[1:])
+    return lines
+
+
+def current_table(sweep, path):
+    """Net cell current against input power, each corner and cell, on the 2.5 dB grid."""
+    rows = [["Cell, corner"] + [f"{dbm:g}" for dbm in POWERS[:-1]] + [f"{POWERS[-1]:g} dBm"]]
+    for vdd in CELLS:
+        for corner in CORNERS:
+            powers, values = series(sweep, corner, vdd, "icell_ua", path)
+            by_power = dict(zip(powers, values))
+            rows.append([f"{vdd:g} V, {corner}"] + [current_text(by_power[dbm]) for dbm in POWERS])
+    return list_table(rows)
+
+
+def drain_table(idle, weak, idle_path, weak_path):
+    """RF-off drain beside the worst drain below the sensitivity, each corner and cell."""
+    rows = [["Corner, cell", "Drain, RF off", "Bias", "Worst drain under weak RF", "At", "Sensitivity"]]
+    for corner in CORNERS:
+        for vdd in CELLS:
+            key = (corner, vdd)
+            if key not in idle:
+                raise SweepError(f"{idle_path}: no row for {corner} at {vdd:g} V")
+            if key not in weak:
+                raise SweepError(f"{weak_path}: no row for {corner} at {vdd:g} V")
+            off, under = idle[key], weak[key]
+            worst = under["worst_drain_na"]
+            rows.append([f"{corner}, {vdd:g} V", f"{off['drain_na']:.0f} nA", f"{off['bias_na']:.0f} nA",
+                         "no figure" if math.isnan(worst) else f"{worst:.0f} nA",
+                         "none" if under["worst_at_dbm"] == "none" else f"{under['worst_at_dbm']} dBm",
+                         "none" if under["sensitivity_dbm"] == "none" else f"{under['sensitivity_dbm']} dBm"])
+    return list_table(rows)
+
+
+def fill(text, name, lines, path):
+    """Replace the lines between a table's markers in the datasheet."""
+    begin = f".. begin {name} table, written by {GENERATOR} from {TABLES[name]}"
+    end = f".. end {name} table"
+    source = text.splitlines()
+    starts = [number for number, line in enumerate(source) if line.strip() == begin]
+    ends = [number for number, line in enumerate(source) if line.strip() == end]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise SweepError(f"{path}: no single pair of markers '{begin}' and '{end}'")
+    return "\n".join(source[:starts[0] + 1] + [""] + lines + [""] + source[ends[0]:]) + "\n"
 
 
 def read_model(path):
@@ -256,6 +367,9 @@ def main():
     parser.add_argument("--model", default="doc/model_sweep.csv", help="model sweep")
     parser.add_argument("--out", default="doc", help="folder for the PNGs")
     parser.add_argument("--limits", default=LIMITS, help="locked specification table")
+    parser.add_argument("--idle", default="doc/idle.csv", help="RF-off drain")
+    parser.add_argument("--weak", default="doc/weak_rf.csv", help="drain under weak RF")
+    parser.add_argument("--datasheet", default="doc/datasheet.rst", help="datasheet whose marked tables are filled")
     args = parser.parse_args()
     out = Path(args.out)
 
@@ -267,8 +381,19 @@ def main():
         model = read_model(args.model)
         print(f"reading {args.limits}")
         limit = read_limit(args.limits)
+        print(f"reading {args.idle} and {args.weak}")
+        idle = read_idle(args.idle)
+        weak = read_weak(args.weak)
         if not out.is_dir():
             raise SweepError(f"{out}: no such folder")
+
+        # Fill the datasheet's tables
+        try:
+            datasheet = Path(args.datasheet).read_text()
+        except OSError as error:
+            raise SweepError(f"{args.datasheet}: cannot read ({error.strerror})") from error
+        datasheet = fill(datasheet, "net current", current_table(sweep, args.sweep), args.datasheet)
+        datasheet = fill(datasheet, "drain", drain_table(idle, weak, args.idle, args.weak), args.datasheet)
 
         # Draw every figure before writing any, so a gap in the data leaves the old PNGs in place
         import matplotlib
@@ -282,6 +407,8 @@ def main():
         for name, figure in figures.items():
             print(f"writing {out / name}")
             figure.savefig(out / name, dpi=100, metadata={"Software": GENERATOR})
+        print(f"writing {out / 'datasheet.rst'}")
+        (out / "datasheet.rst").write_text(datasheet)
     except SweepError as error:
         print(f"datasheet plots: {error}", file=sys.stderr)
         return 1

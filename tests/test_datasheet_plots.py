@@ -11,7 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "study"))
 
-from datasheet_plots import SweepError, read_model, read_sweep  # noqa: E402
+from datasheet_plots import (SweepError, current_text, drain_table, fill, read_idle, read_model, read_sweep,  # noqa: E402
+                             read_weak)
 
 SWEEP = """\
 # made up for the reader test
@@ -83,6 +84,76 @@ class ReaderTest(unittest.TestCase):
         code = "import sys, datasheet_plots; sys.exit('matplotlib' in sys.modules)"
         result = subprocess.run([sys.executable, "-c", code], cwd=ROOT / "study")
         self.assertEqual(result.returncode, 0)
+
+
+IDLE = """\
+# made up for the table test
+corner,vdd,drain_na,bias_na,run
+tt,1.2,94.46,91.89,a
+tt,1.5,118,114.9,b
+ss_cold,1.2,84.57,84.51,c
+ss_cold,1.5,105.7,105.6,d
+ff_hot,1.2,257.2,101.7,e
+ff_hot,1.5,318.3,127.2,f
+"""
+
+WEAK = """\
+# made up for the table test
+corner,vdd,sensitivity_dbm,worst_drain_na,worst_at_dbm,idle_drain_na,points_below,run
+tt,1.2,-10,120,-12.5,94.46,4,a
+tt,1.5,-8,700,-10,118,6,b
+ss_cold,1.2,-9,nan,none,84.57,5,none
+ss_cold,1.5,none,900,-9,105.7,13,c
+ff_hot,1.2,-9,1500,-10,257.2,5,e
+ff_hot,1.5,-8,5270,-10,318.3,6,f
+"""
+
+
+class TableTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def write(self, name, text):
+        path = Path(self.folder.name) / name
+        path.write_text(text)
+        return path
+
+    def test_drain_rows(self):
+        idle = read_idle(self.write("idle.csv", IDLE))
+        weak = read_weak(self.write("weak.csv", WEAK))
+        lines = drain_table(idle, weak, "idle.csv", "weak.csv")
+        text = "\n".join(lines)
+        self.assertIn("   * - ff_hot, 1.5 V\n     - 318 nA\n     - 127 nA\n     - 5270 nA\n     - -10 dBm\n"
+                      "     - -8 dBm", text)
+        self.assertIn("   * - ss_cold, 1.2 V\n     - 85 nA\n     - 85 nA\n     - no figure\n     - none", text)
+        self.assertIn("     - none\n   * - ff_hot, 1.2 V", text)
+
+    def test_drain_row_missing(self):
+        idle = read_idle(self.write("idle.csv", IDLE.replace("tt,1.5,118,114.9,b\n", "")))
+        weak = read_weak(self.write("weak.csv", WEAK))
+        with self.assertRaisesRegex(SweepError, "idle.csv: no row for tt at 1.5 V"):
+            drain_table(idle, weak, "idle.csv", "weak.csv")
+
+    def test_garbled_weak_row(self):
+        with self.assertRaisesRegex(SweepError, "worst_drain_na reads '7o0'"):
+            read_weak(self.write("weak.csv", WEAK.replace(",700,", ",7o0,")))
+
+    def test_current_text(self):
+        self.assertEqual([current_text(value) for value in (1124.4, 31.34, -5.266, 0.00798, float("nan"))],
+                         ["1124", "31.3", "-5.27", "0.01", "no figure"])
+
+    def test_fill_between_markers(self):
+        marked = ("Before\n\n.. begin drain table, written by study/datasheet_plots.py from doc/idle.csv and "
+                  "doc/weak_rf.csv\nold\n.. end drain table\n\nAfter\n")
+        filled = fill(marked, "drain", ["new"], "datasheet.rst")
+        self.assertIn("doc/weak_rf.csv\n\nnew\n\n.. end drain table", filled)
+        self.assertNotIn("old", filled)
+        with self.assertRaisesRegex(SweepError, "no single pair of markers"):
+            fill(marked.replace(".. end drain table\n", ""), "drain", ["new"], "datasheet.rst")
+        with self.assertRaisesRegex(SweepError, "no single pair of markers"):
+            fill(marked + marked, "drain", ["new"], "datasheet.rst")
 
 
 if __name__ == "__main__":

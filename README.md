@@ -98,7 +98,7 @@ that everything that failed is on the pending list.
 | tests/ | netlist check, measurement tests (tests/cases), model and plot tests, planted faults (tests/faults) |
 | signoff/ | configuration, locked limits, open items |
 | layout/ | Magic Tcl script of the drawn core, layout picture script |
-| study/ | configuration and scripts of the studies outside CI |
+| study/ | configuration and scripts of the studies outside CI, and the study-only shunt of the limiter set point (study/limiter) |
 | doc/ | datasheet, model, design review, design notes, design failures, layout note, studies, sweep tables and plots |
 
 ## Pins
@@ -147,7 +147,10 @@ that made them.
 | `make pins` | pin extremes and amplitudes, extracted | Pins above |
 | `make gate-current` | mean gate current of the devices at two time steps | doc/design_failures.rst |
 | `make reference` | the first long run by hand at tt (kit models at tt only) | doc/design_failures.rst |
-| `make sweep` | PCE, S11, net current and stress against input power, every corner and cell, with the model and the RF-off bench | doc/sweep.csv, doc/model_sweep.csv, doc/stress_pairs.csv, doc/idle.csv, doc/studies.rst |
-| `make datasheet` | redraws the datasheet plots from the sweep tables | doc/datasheet.rst |
+| `make sweep` | PCE, S11, net current and stress against input power from -20 dBm, 1 dB steps up to the sensitivity, every corner and cell, with the model, the RF-off bench and the drain under weak RF | doc/sweep.csv, doc/model_sweep.csv, doc/stress_pairs.csv, doc/idle.csv, doc/weak_rf.csv, doc/studies.rst |
+| `make datasheet` | redraws the datasheet plots and writes its current and drain tables from the sweep tables | doc/datasheet.rst |
+| `make loss-split` | energy balance of every element at three points, with the model's split beside it | doc/studies.rst, doc/model.rst |
+| `make weak-rf-estimate` | gate swings at ff_hot under weak RF and the stack leakage estimate from them | doc/design_failures.rst |
+| `make limiter-setpoint` | a linear shunt at rf swept to the stress set point, study only | doc/studies.rst |
 | `make compact-fit` | fits an EKV law to M1's block simulation of the sweep | doc/design_failures.rst |
 | `make netlist` | netlists the schematics into build/ | |
