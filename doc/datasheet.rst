@@ -44,7 +44,8 @@ pads without ESD diodes, rf and grf, because both swing below vss. L1 runs on
 the board from the 50 ohm port to rf, and L2 from rf to grf. Tie vbias to vbat
 and the cell across vbat and vss. The IP needs no clock, enable or reference.
 It charges whenever the available power is above its sensitivity, and it
-draws under 320 nA from the cell when RF is off. Keep the input under the safe
+draws under 320 nA from the cell when RF is off. Below its sensitivity it
+draws more (see RF off and weak RF). Keep the input under the safe
 input power below, or accept more than 1.98 V across the rectifier devices.
 
 .. list-table:: External parts
@@ -282,9 +283,11 @@ Efficiency and match against input power
 ----------------------------------------
 
 The curves come from ``make sweep``, which runs the pce bench on the
-extracted core at seven input powers, every corner and both cells
-(doc/sweep.csv), and the model alone at the same points
+extracted core from -20 to 5 dBm in 2.5 dB steps, with 1 dB steps from
+-9 dBm up to the sensitivity, at every corner and both cells
+(doc/sweep.csv), and the model alone on the 2.5 dB grid
 (doc/model_sweep.csv). ``make datasheet`` draws the plots from those files.
+The table below gives the grid from -10 dBm up.
 
 .. image:: pce_vs_power.png
 
@@ -373,18 +376,31 @@ leakage and bias. At -7.5 dBm the split turns over: 37 points are reflected
 and 16 and 18 points go to L1 and the gate path, because the rectifier's
 input resistance rises while it barely conducts.
 
+An energy balance of every element of the extracted harvester at the same
+point (``make loss-split``, doc/studies.rst) finds 25.5 points in M1 and M2,
+5.4 points of reflection and 3.0 points in the gate-end feed sections, so
+the model's agreement on PCE there hides a device loss that is 3.5 points
+too high and a reflection 2.3 points too low (doc/model.rst, Loss split).
+
 Net cell current
 ----------------
 
 .. image:: cell_current.png
 
 Net charge into the cell, in uA, with the bias drawn from the cell
-subtracted (``make sweep``, extracted core):
+subtracted (``make sweep``, extracted core). ``make datasheet`` writes this
+table from doc/sweep.csv.
+
+.. begin net current table, written by study/datasheet_plots.py from doc/sweep.csv
 
 .. list-table::
    :header-rows: 1
 
    * - Cell, corner
+     - -20
+     - -17.5
+     - -15
+     - -12.5
      - -10
      - -7.5
      - -5
@@ -393,6 +409,10 @@ subtracted (``make sweep``, extracted core):
      - 2.5
      - 5 dBm
    * - 1.2 V, tt
+     - -0.10
+     - -0.11
+     - -0.14
+     - -0.21
      - 0.01
      - 31.3
      - 131
@@ -401,6 +421,10 @@ subtracted (``make sweep``, extracted core):
      - 752
      - 1124
    * - 1.2 V, ss_cold
+     - -0.08
+     - -0.09
+     - -0.09
+     - -0.10
      - -0.04
      - 24.5
      - 120
@@ -409,6 +433,10 @@ subtracted (``make sweep``, extracted core):
      - 746
      - 1129
    * - 1.2 V, ff_hot
+     - -0.45
+     - -0.64
+     - -1.03
+     - -1.35
      - -0.31
      - 36.3
      - 135
@@ -417,65 +445,115 @@ subtracted (``make sweep``, extracted core):
      - 717
      - 1056
    * - 1.5 V, tt
+     - -0.13
+     - -0.14
+     - -0.18
+     - -0.29
      - -0.68
-     - 5.1
+     - 5.09
      - 89.1
      - 228
      - 419
      - 683
      - 1041
    * - 1.5 V, ss_cold
+     - -0.11
+     - -0.11
+     - -0.11
+     - -0.12
      - -0.18
-     - 2.8
+     - 2.82
      - 80.1
      - 217
      - 412
      - 684
      - 1054
    * - 1.5 V, ff_hot
-     - -5.27
-     - 6.4
+     - -0.56
+     - -0.82
+     - -1.44
+     - -3.06
+     - -5.26
+     - 6.40
      - 91.0
      - 220
      - 398
      - 641
      - 965
 
-Note that at -10 dBm the cell discharges slightly at every corner but tt with
-a 1.2 V cell, by up to 5.3 uA at ff_hot with a 1.5 V cell.
+.. end net current table
 
-RF off
-------
+Note that below its sensitivity the cell discharges at every corner, and
+fastest at ff_hot just below the sensitivity (see RF off and weak RF).
+
+RF off and weak RF
+------------------
 
 With the source at zero the cell feeds the gate divider and the M2 and M1
-stack (``make sweep``, idle bench, extracted core):
+stack (idle bench). The drain includes the bias, and the difference is the
+stack leakage, which is largest at ff_hot. Below the sensitivity (the lowest
+input power from which the cell charges at every higher swept point) the
+cell discharges faster than with RF off, because both gates swing about mid
+and multiply the stack leakage (doc/design_failures.rst, Drain under weak
+RF). The worst drain is the most negative net cell current below the
+sensitivity, from -20 dBm up in 2.5 dB steps and in 1 dB steps from -9 dBm
+(``make sweep``, doc/weak_rf.csv, extracted core). ``make datasheet``
+writes this table from doc/idle.csv and doc/weak_rf.csv.
+
+.. begin drain table, written by study/datasheet_plots.py from doc/idle.csv and doc/weak_rf.csv
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Drain, 1.2 V
-     - Drain, 1.5 V
-     - Bias, 1.2 V
-     - Bias, 1.5 V
-   * - tt
+   * - Corner, cell
+     - Drain, RF off
+     - Bias
+     - Worst drain under weak RF
+     - At
+     - Sensitivity
+   * - tt, 1.2 V
      - 94 nA
-     - 118 nA
      - 92 nA
+     - 207 nA
+     - -12.5 dBm
+     - -10 dBm
+   * - tt, 1.5 V
+     - 118 nA
      - 115 nA
-   * - ss_cold
+     - 680 nA
+     - -10 dBm
+     - -8 dBm
+   * - ss_cold, 1.2 V
      - 85 nA
-     - 106 nA
      - 85 nA
+     - 97 nA
+     - -12.5 dBm
+     - -9 dBm
+   * - ss_cold, 1.5 V
      - 106 nA
-   * - ff_hot
+     - 106 nA
+     - 209 nA
+     - -9 dBm
+     - -8 dBm
+   * - ff_hot, 1.2 V
      - 257 nA
-     - 318 nA
      - 102 nA
+     - 1352 nA
+     - -12.5 dBm
+     - -9 dBm
+   * - ff_hot, 1.5 V
+     - 318 nA
      - 127 nA
+     - 5265 nA
+     - -10 dBm
+     - -7.5 dBm
 
-The drain includes the bias. The difference is the stack leakage, which is
-largest at ff_hot.
+.. end drain table
+
+The worst drain under weak RF is above the RF-off drain at every corner and
+cell, and at ff_hot it is several times the 500 nA that the specification
+allows with RF off. If the tag spends long times in a weak field, you must
+budget the cell's charge for this drain rather than for the RF-off figure.
 
 Device stress
 -------------
