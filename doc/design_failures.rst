@@ -26,6 +26,62 @@ separation, and nothing else holds them off. Fix: taps 1.5% apart, M2 at
 0.25 um. The idle bench now reads 315 nA at ff_hot and 1.5 V, bias
 included.
 
+Drain under weak RF
+-------------------
+
+Below its sensitivity the harvester drains the cell faster than with RF off
+(``make sweep``, extracted core, doc/weak_rf.csv). At ff_hot the net cell
+current with a 1.5 V cell is -0.56 uA at -20 dBm, -1.43 uA at -15 dBm and
+-5.27 uA at -10 dBm, against 318 nA with RF off, and with a 1.2 V cell it
+reaches -1.35 uA at -12.5 dBm against 257 nA. Every corner and cell drains
+more under weak RF than with RF off, from 1.1 times (ss_cold, 1.2 V) to
+17 times (ff_hot, 1.5 V).
+
+Cause: below sensitivity mid's DC stays near its RF-off level while both
+gates swing about it, in phase and further than mid. The stack of M2 and M1
+then sees its gate-source voltages swing by Acn and Acp, each gate's swing
+about mid, and in weak inversion its current follows the exponential of
+each swing. The two devices carry the same mean current, so mid's DC
+settles where both gain alike and the RF-off stack leakage is multiplied by
+about sqrt(I0(Acn/nVt) I0(Acp/nVt)), with I0 the modified Bessel function of
+order zero and nVt about 39 mV at 70 C. Near sensitivity a second path
+opens. mid peaks below vbat while gate_n stands above mid, so M2 turns on
+backwards and passes current from the cell into mid, and M1 passes it on to
+vss. At ff_hot, -10 dBm, 1.5 V mid peaks at 1.29 V, 0.21 V below vbat, and
+gate_n peaks at 1.75 V, 0.47 V above mid's peak (bench/pins.sp at that
+point, ``make weak-rf-estimate``).
+
+Check: ``make weak-rf-estimate`` runs bench/pins.sp at ff_hot from -20 to
+-10 dBm and takes Acn and Acp as each gate's amplitude less mid's (half of
+peak to peak over the last 100 cycles). The estimate is the bias plus the
+RF-off stack leakage of doc/idle.csv (191 nA at 1.5 V, 156 nA at 1.2 V)
+times the multiplier.
+
+.. csv-table::
+   :header: "Cell (V)", "Input (dBm)", "mid (V)", "Acn (V)", "Acp (V)", "Multiplier", "Estimate (uA)", "Simulated (uA)"
+
+   "1.2", "-20", "0.204", "0.107", "0.085", "3.2", "-0.60", "-0.45"
+   "1.2", "-15", "0.362", "0.190", "0.151", "15.8", "-2.56", "-1.03"
+   "1.2", "-12.5", "0.482", "0.254", "0.200", "57", "-9.0", "-1.35"
+   "1.2", "-10", "0.630", "0.336", "0.257", "295", "-46", "-0.31"
+   "1.5", "-20", "0.204", "0.106", "0.085", "3.2", "-0.73", "-0.56"
+   "1.5", "-15", "0.364", "0.190", "0.151", "15.6", "-3.11", "-1.43"
+   "1.5", "-12.5", "0.487", "0.254", "0.202", "59", "-11.4", "-3.06"
+   "1.5", "-10", "0.649", "0.341", "0.267", "354", "-68", "-5.27"
+
+The estimate reads the drain within a factor of 1.4 at -20 dBm, where both
+swings are under three nVt, and reads it high by 2 to 4 times at -15 and
+-12.5 dBm. At larger swings the devices leave the exponential law while they
+conduct, and mid's DC moves off its RF-off level, so the estimate gives the
+mechanism and the order of the drain at the lowest inputs only. At -10 dBm
+the 1.2 V cell is 1 dB below its sensitivity and already nearly charges,
+while the 1.5 V cell drains 5.27 uA through the backwards path above.
+
+Fix: none in this design. The tap separation sets the RF-off stack leakage,
+and a smaller one cuts both drains but raises the stress at 0 dBm. A drain
+that stays near the RF-off figure under weak RF needs compensation that acts
+only while mid reaches the rails.
+
 Well junction cards
 -------------------
 

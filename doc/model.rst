@@ -120,6 +120,58 @@ fails a run whose shares miss 100 by more than 0.5 points. The datasheet's
 plot and doc/model_sweep.csv carry the harmonics and the bias together as
 other.
 
+Against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make loss-split`` balances every element of the extracted harvester at
+three points (doc/studies.rst, Loss split) and runs the model bench at the
+same points. The shares are grouped so that both sides count the same
+parts: the transistors' reflection includes the harmonics that leave through
+the port, their M1 and M2 include the well junctions as the model's device
+surfaces do, and the DC power of the divider is taken out of their feeds
+and shown as bias. Shares in points of the available power, extracted core:
+
+.. csv-table::
+   :header: "Share (points)", "Model", "Transistors", "Model less transistors"
+
+   "**tt, 0 dBm, 1.2 V**", "", "", ""
+   "reflection and harmonics", "3.09", "5.35", "-2.26"
+   "L1", "5.67", "6.18", "-0.51"
+   "L2", "2.06", "2.59", "-0.54"
+   "rest of the gate path (feeds, gates, MIM, pads, parasitics)", "3.18", "3.00", "+0.18"
+   "M1 and M2, conduction and reverse", "29.05", "25.52", "+3.53"
+   "bias", "0.01", "0.01", "0.00"
+   "PCE", "56.94", "57.35", "-0.41"
+   "S11 (dB)", "-15.63", "-12.87", "-2.76"
+   "**ss_cold, -8 dBm, 1.2 V**", "", "", ""
+   "reflection and harmonics", "46.70", "47.53", "-0.83"
+   "L1", "18.41", "18.94", "-0.53"
+   "L2", "8.38", "8.59", "-0.21"
+   "rest of the gate path (feeds, gates, MIM, pads, parasitics)", "12.48", "12.54", "-0.06"
+   "M1 and M2, conduction and reverse", "3.02", "2.76", "+0.26"
+   "bias", "0.06", "0.06", "0.00"
+   "PCE", "10.94", "9.57", "+1.36"
+   "S11 (dB)", "-3.31", "-3.24", "-0.06"
+   "**ss_cold, 5 dBm, 1.5 V**", "", "", ""
+   "reflection and harmonics", "15.87", "20.18", "-4.31"
+   "L1", "4.26", "4.49", "-0.23"
+   "L2", "1.24", "1.73", "-0.48"
+   "rest of the gate path (feeds, gates, MIM, pads, parasitics)", "1.82", "1.76", "+0.05"
+   "M1 and M2, conduction and reverse", "26.58", "21.84", "+4.74"
+   "bias", "0.01", "0.01", "0.00"
+   "PCE", "50.22", "50.00", "+0.22"
+   "S11 (dB)", "-8.08", "-6.99", "-1.09"
+
+At -8 dBm every share agrees within 0.9 points. At 0 and 5 dBm the model
+agrees on PCE within 0.5 points only because two errors offset each other:
+it puts 3.5 to 4.7 points more into the devices and 2.3 to 4.3 points less
+into reflection than the transistors, and reads S11 1.1 to 2.8 dB better.
+So the model's input resistance at rf sits closer to the match than the
+transistors' while the devices conduct hard. Its gate capacitance at the
+RF-off operating point and its device surfaces without charge dynamics are
+candidates, as for the ff_hot error below, but neither was checked as the
+cause.
+
 Device laws
 -----------
 
@@ -140,8 +192,9 @@ Agreement
 ---------
 
 ``make sweep`` ran the model and the pce transient at every corner, both
-cells and seven input powers (doc/sweep.csv, doc/model_sweep.csv, extracted
-core). The model minus the transistors, in points:
+cells and eleven input powers from -20 to 5 dBm (doc/sweep.csv,
+doc/model_sweep.csv, extracted core). The model minus the transistors from
+-10 dBm up, in points:
 
 .. list-table::
    :header-rows: 1
@@ -202,6 +255,24 @@ core). The model minus the transistors, in points:
      - 3.73
      - 3.61
      - 2.92
+
+Below -10 dBm, where the cell discharges, the model reads the transistors'
+PCE within 0.17 points at every corner and cell (model minus transistors,
+in points, ``make sweep``):
+
+.. csv-table::
+   :header: "Cell, corner", "-20", "-17.5", "-15", "-12.5 dBm"
+
+   "1.2 V, tt", "0.03", "0.04", "0.06", "0.07"
+   "1.2 V, ss_cold", "0.00", "0.00", "0.01", "0.02"
+   "1.2 V, ff_hot", "0.07", "0.06", "0.06", "-0.17"
+   "1.5 V, tt", "0.04", "0.06", "0.07", "0.03"
+   "1.5 V, ss_cold", "0.00", "0.00", "0.01", "0.02"
+   "1.5 V, ff_hot", "0.13", "0.12", "0.10", "0.08"
+
+So the model's device surfaces carry the stack leakage that the gates
+multiply under weak RF (doc/design_failures.rst, Drain under weak RF), and
+the model_curve step of ``make sweep`` now starts at -20 dBm.
 
 The row model_agreement (5 points, tt and ss_cold at 1.2 V) holds with its
 largest error 1.28 points, at ss_cold and -7.5 dBm, where PCE climbs about

@@ -3,11 +3,12 @@ Studies
 
 The harvester's rows are judged in CI at three corners (tt, ss_cold and
 ff_hot), on the extracted rectifier core and with the gate hold of the
-benches. Three studies run outside CI, because together they take well over
-an hour of simulation: the safe input power sweep that rates device stress,
-the shortest benches at the crossings of the specification's ranges, and the
-long reference runs that check the gate hold. You run each one with a make
-target. Every figure below names the run that made it, the view of
+benches. The studies below run outside CI, because together they take
+several hours of simulation: the safe input power sweep that rates device
+stress, the shortest benches at the crossings of the specification's ranges,
+the long reference runs that check the gate hold, the input power sweep with
+the drain under weak RF, the loss split and the limiter set point. You run
+each one with a make target. Every figure below names the run that made it, the view of
 rectifier_core that it simulated (extracted or schematic) and the design it
 belongs to.
 
@@ -31,7 +32,8 @@ Two designs appear in this record.
        its schematic with ``--schematic``, with the well junction cards of
        spice/harvester.spice at the drawn areas
      - crossings and safe input power, extracted and schematic; long
-       reference at ss_cold, -8 dBm, schematic and extracted
+       reference at ss_cold, -8 dBm, schematic and extracted; input power
+       sweep, loss split and limiter set point, extracted
    * - superseded
      - 38 nH
      - one low-pass section of 10 kohm and 1 pF
@@ -623,32 +625,295 @@ Not run
 - The extracted safe power points above the first point over 1.98 V of each
   sweep (``STOP_ABOVE=1``). They do not bear on the rating.
 - Mismatch samples (every study runs with ``--samples 0``).
+- The loss split at any point but the three above, and the limiter set
+  point at tt or with the shunt's stress taken after settling. The limiter
+  study judges stress over the whole run only.
+- The weak-RF estimate at any corner but ff_hot.
 
 Input power sweep
 -----------------
 
-The sweep runs the pce bench on the extracted core at seven input powers
-(-10 to 5 dBm in 2.5 dB steps), at tt, ss_cold and ff_hot and with 1.2 and
-1.5 V cells, 42 runs in all. It then runs the behavioural model alone at the
-same points (the model_curve bench, block simulations at each corner and
-cell) and the RF-off bench at every corner and cell. study/sweep.py collects
-the runs into doc/sweep.csv, doc/stress_pairs.csv, doc/model_sweep.csv and
-doc/idle.csv, each of which lists its failed runs in its header, and
-``make datasheet`` draws the datasheet plots from them.
+The sweep runs the pce bench on the extracted core from -20 to 5 dBm in
+2.5 dB steps, at tt, ss_cold and ff_hot and with 1.2 and 1.5 V cells. The
+steps command of study/sweep.py then adds 1 dB steps from -9 dBm upward, at
+every corner and cell, until a step at which every corner and cell charges
+the cell, so that the sensitivity of each one is found to 1 dB or better.
+The sensitivity is the lowest swept input power from which the net cell
+current is positive at that point and at every point above it. The target
+then runs the behavioural model alone from -20 to 5 dBm (the model_curve
+bench, block simulations at each corner and cell) and the RF-off bench at
+every corner and cell. The tables command of study/sweep.py collects the runs
+into doc/sweep.csv, doc/stress_pairs.csv, doc/model_sweep.csv, doc/idle.csv
+and doc/weak_rf.csv, each of which lists its failed runs in its header, and
+``make datasheet`` draws the datasheet plots and writes its current and drain
+tables from them.
 
 Commands::
 
-   make sweep SWEEP_JOBS=5
+   make sweep SWEEP_JOBS=2
    make datasheet
 
-Present design, run on 8 cores. The 42 pce runs took 15 minutes with five
-jobs, and every one settled, so no table lists a failure. The model and
-RF-off steps were run again by their own ``signoff sim`` lines of the target
-after the model changed, and study/sweep.py was rerun on the kept pce runs.
-The datasheet (doc/datasheet.rst) tabulates the results, and doc/model.rst
-gives the model's error at every point.
+which run ::
+
+   signoff sim study/harvester.toml pce --corner tt,ss_cold,ff_hot --at pin_dbm=-20,-17.5,-15,-12.5,-10,-7.5,-5,-2.5,0,2.5,5 --at vdd=1.2,1.5 --samples 0 -j 2 --out build/sweep
+   signoff sim study/harvester.toml pce --corner tt,ss_cold,ff_hot --at pin_dbm=STEP --at vdd=1.2,1.5 --samples 0 -j 2 --out build/sweep_steps/pin_dbm_STEP
+
+for each 1 dB step, then the model_curve and idle benches with the same
+corners and cells.
+
+The sweep was run on the present design (L1 31 nH, L2 29 nH, M1 360/0.35 um,
+M2 60/0.25 um, taps 1.5% apart near vbias/2), with the machine shared by
+other jobs. It took 51 minutes of wall time. The 84 pce runs (66 on the grid
+and 18 in the steps at -9, -8 and -7 dBm) took 100 minutes of core time, 72 s
+each on average. Every run settled, so no table lists a failure. The rows
+from -10 to 5 dBm repeat those of the previous sweep of the same design
+exactly, as they should for a deterministic run. The datasheet
+(doc/datasheet.rst) tabulates the results, and doc/model.rst gives the
+model's error at every point.
+
+Drain under weak RF
+~~~~~~~~~~~~~~~~~~~
+
+doc/weak_rf.csv gives, for each corner and cell, the sensitivity and the
+worst (most negative) net cell current below it, as a drain, beside the
+RF-off drain of doc/idle.csv (``make sweep``, extracted core).
+
+.. csv-table::
+   :header: "Corner", "Cell (V)", "Sensitivity (dBm)", "Worst drain below it (nA)", "At (dBm)", "RF-off drain (nA)", "Ratio"
+
+   "tt", "1.2", "-10", "207", "-12.5", "94", "2.2"
+   "tt", "1.5", "-8", "680", "-10", "118", "5.8"
+   "ss_cold", "1.2", "-9", "97", "-12.5", "85", "1.1"
+   "ss_cold", "1.5", "-8", "209", "-9", "106", "2.0"
+   "ff_hot", "1.2", "-9", "1352", "-12.5", "257", "5.3"
+   "ff_hot", "1.5", "-7.5", "5265", "-10", "318", "16.5"
+
+At every corner and cell the cell discharges faster under weak RF than with
+RF off. The worst case is ff_hot with a 1.5 V cell, 5.27 uA at -10 dBm,
+17 times its RF-off drain. At ss_cold the drain grows least, because the
+stack leakage is small there and the bias current dominates. The mechanism
+is in doc/design_failures.rst (Drain under weak RF).
 
 Note that ``signoff sim`` exits non-zero on every step of this sweep,
 because the stress row is open and several points lie outside the rows that
 apply at 0 dBm (S11 at -10 dBm, for example). The target ignores those exit
 codes and study/sweep.py judges each run by its figures.
+
+Loss split
+----------
+
+The loss split is an energy balance of the harvester with its core
+extracted. At each of three points ``make loss-split`` runs the pce bench
+through ``signoff sim``, then study/energy_balance.py writes a copy of that
+run's deck and runs it with ngspice directly, on one thread. The copy places
+a 0 V source on each terminal of every kit device (the extracted MOS
+fingers, poly segments and MIM capacitors), saves every element's current
+and the voltages at its terminals, and leaves the circuit otherwise as
+signoff simulated it. Each element's mean v times i over the last 100
+cycles, the window of the pce bench, goes into one of these groups:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Elements
+   * - reflection
+     - available power less the power that the source delivers into the port
+   * - L1, L2
+     - each coil's inductor and series loss resistor
+   * - M1, M2
+     - the extracted fingers whose gate is gate_p (M1) or gate_n (M2)
+   * - gate-end feed sections
+     - the poly segments within the first 200 um of the resistor chain from
+       each gate, the length of the RGN_GATE and RGP_GATE sections of the
+       schematic
+   * - other feeds and divider
+     - every other poly segment (RA, RB, RC, RGN, RGP and the dummies)
+   * - MIM capacitors
+     - CR, CBP, CBN and C1
+   * - pads
+     - the pad capacitors on rf and grf
+   * - extracted parasitic capacitors
+     - every capacitor of the extraction
+   * - well junctions
+     - the three junction cards of spice/harvester.spice
+   * - gate hold
+     - the power that the benches' gate holds take from the gates
+   * - cell
+     - the power into the cell, the PCE
+
+The extraction renumbers its devices, so the script reads the netlist that
+the run used and finds each element there. An element that fits no group,
+a feed that branches within the section length, or a schematic without
+RGN_GATE and RGP_GATE sections stops the target. The copy prints the pce
+bench's figures again, and the target fails unless the copy reads the run's
+``pce_pct`` within 0.01 points and the available power less all losses reads
+it within 0.5 points (the closure error). Note that the simulated powers add
+up to zero at every time step, because the solution holds KCL and KVL, so a
+closure error points at an element left out rather than at the accuracy of
+the transient. That accuracy is tested on a linear circuit with a split
+known by nodal analysis (tests/test_energy_balance.py, in ``make unit``).
+
+The target also runs the model bench at each point, and prints the model's
+split beside the transistors' (doc/model.rst, Loss split). Command::
+
+   make loss-split
+
+which runs, at each point, ::
+
+   signoff sim study/harvester.toml pce --corner CORNER --at pin_dbm=P --at vdd=CELL --samples 0 -j 1 --out build/loss_split/POINT/pce
+   python3 study/energy_balance.py build/loss_split/POINT/pce/spec/pce/RUN --out build/loss_split/POINT/balance
+   signoff sim study/harvester.toml model --corner CORNER --at pin_dbm=P --at vdd=CELL --samples 0 -j 1 --out build/loss_split/POINT/model
+
+and writes the tables below to build/loss_split/loss_split.rst.
+
+Results
+~~~~~~~
+
+Present design (L1 31 nH, L2 29 nH, M1 360/0.35 um, M2 60/0.25 um, taps 1.5%
+apart near vbias/2), extracted core, ``make loss-split``. Shares in points
+of the available power:
+
+.. csv-table::
+   :header: "Share (points)", "tt, 0 dBm, 1.2 V", "ss_cold, -8 dBm, 1.2 V", "ss_cold, 5 dBm, 1.5 V"
+
+   "reflection", "5.35", "47.53", "20.18"
+   "L1", "6.18", "18.94", "4.49"
+   "L2", "2.59", "8.59", "1.73"
+   "M1", "12.28", "0.82", "12.51"
+   "M2", "13.24", "1.94", "9.33"
+   "gate-end feed sections", "3.01", "12.40", "1.76"
+   "other feeds and divider", "0.03", "0.11", "0.01"
+   "MIM capacitors", "0.03", "0.01", "0.01"
+   "pads", "-0.04", "0.05", "-0.00"
+   "extracted parasitic capacitors", "-0.01", "0.03", "-0.00"
+   "well junctions", "0.00", "0.00", "0.00"
+   "gate hold", "-0.00", "-0.00", "-0.00"
+   "cell (PCE)", "57.35", "9.57", "50.00"
+   "available less losses", "57.35", "9.57", "50.00"
+   "pce bench, pce_pct", "57.35", "9.57", "50.00"
+   "closure error", "-0.0002", "-0.0012", "+0.0001"
+
+The available power is 1000 uW, 158.5 uW and 3162 uW. Every point closes,
+within 0.002 points. The capacitors, pads and hold show only the change of
+their stored energy over the window, so their shares can be slightly
+negative. The well junctions take under 0.005 points at every point, the
+5 dBm point included.
+
+The gate-end feed sections take 12.40 points at ss_cold, -8 dBm, 1.2 V
+(19.7 uW), 4.5 times M1 and M2 together (2.76 points). This is the feed loss
+of the present design against which a revised feed is to be measured. At
+tt, 0 dBm they take 3.01 points and at ss_cold, 5 dBm, 1.5 V 1.76 points.
+The other 1,800 um of each feed and the divider take at most 0.11 points,
+because the first sections already hold the RF at the gate end.
+
+The three points took 11.6 minutes of wall time with two jobs. Per point the
+pce run took 65 to 114 s, the balance copy 129 to 212 s (the copy carries
+571 more sources and saves 1,321 vectors) and the model bench 69 to 108 s.
+
+Limiter set point
+-----------------
+
+A limiter that cuts the input in phase needs a set point: the rf amplitude
+at which the worst terminal pair of M1 and M2 (``stress_v``, over the whole
+run from RF turn-on) reads 1.93 V. This study measures it with a fixed
+linear shunt at rf that enters no product netlist. study/limiter/shunt.sp is
+bench/pins.sp with the shunt added from rf to vss at the top of the deck: a
+p+ poly resistor (res_generic_po, 4 um wide, 48.2 ohm per square typical)
+behind a 100 x 100 um MIM DC block (cap_mim_m3_1, about 20 pF, 9 ohm at
+915 MHz). The poly type suits tens to hundreds of ohms, where res_high_po's
+head resistance alone would be several hundred ohms. The shunt value
+``rshunt`` is the drawn value, so the resistor moves with the poly corner.
+study/limiter/harvester.toml includes study/harvester.toml and adds the
+bench as ``shunt``, so the core is simulated extracted as in every other
+study.
+
+study/limiter/setpoint.py runs each point and corner at 100, 200, 400 and
+800 ohm, extends the sweep by factors of 2 until a pair of values brackets
+1.93 V, interpolates between them in log(ohm), and confirms with a run at
+the chosen value. A confirmation more than 10 mV from 1.93 V is refined
+from the nearest pair, twice at most. Command::
+
+   make limiter-setpoint
+
+which runs, for each value, ::
+
+   signoff sim study/limiter/harvester.toml shunt --corner CORNER --at pin_dbm=P --at vdd=CELL --at rshunt=OHMS --samples 0 -j 1 --out build/limiter/POINT/rOHMS
+
+and writes the tables below to build/limiter/setpoint.rst.
+
+Results
+~~~~~~~
+
+Present design (L1 31 nH, L2 29 nH, M1 360/0.35 um, M2 60/0.25 um, taps 1.5%
+apart near vbias/2), extracted core, ``make limiter-setpoint``, 33 runs,
+39 minutes of core time and 21 minutes of wall time. Every point found its
+set point, and every confirmation read within 6 mV of 1.93 V. The expected
+rf amplitude is the set point that the limiter's architecture assumes.
+
+.. csv-table::
+   :header: "Point", "Shunt (ohm)", "Stress (V)", "S11 (dB)", "Net charge (uA)", "PCE (%)", "rf amplitude (V)", "Expected rf (V)"
+
+   "ss_cold, 5 dBm, 1.5 V", "138.7", "1.929", "-4.07", "-0.2", "-0.0", "0.761", "0.8"
+   "ff_hot, 5 dBm, 1.5 V", "189.1", "1.930", "-4.40", "-1.8", "-0.1", "0.799", "0.8"
+   "ss_cold, 0 dBm, 1.5 V", "315.0", "1.936", "-9.43", "-0.2", "-0.0", "0.767", "0.8"
+   "ff_hot, 0 dBm, 1.5 V", "436.6", "1.932", "-10.47", "-1.1", "-0.2", "0.801", "0.8"
+   "ss_cold, 5 dBm, 1.2 V", "189.0", "1.935", "-4.91", "132.8", "5.0", "0.863", "0.9"
+   "ff_hot, 5 dBm, 1.2 V", "347.2", "1.935", "-5.08", "415.9", "15.8", "0.882", "0.9"
+
+Every run of the sweep:
+
+.. csv-table::
+   :header: "Point", "Shunt (ohm)", "Stress (V)", "S11 (dB)", "Net charge (uA)", "PCE (%)", "rf amplitude (V)"
+
+   "ss_cold, 5 dBm, 1.5 V", "100.0", "1.650", "-2.96", "-0.16", "-0.01", "0.584"
+   "ss_cold, 5 dBm, 1.5 V", "138.7", "1.929", "-4.07", "-0.17", "-0.01", "0.761"
+   "ss_cold, 5 dBm, 1.5 V", "141.6", "1.947", "-4.15", "-0.12", "-0.01", "0.774"
+   "ss_cold, 5 dBm, 1.5 V", "200.0", "2.208", "-5.50", "68.61", "3.25", "0.945"
+   "ss_cold, 5 dBm, 1.5 V", "400.0", "2.424", "-6.69", "471.26", "22.35", "1.087"
+   "ss_cold, 5 dBm, 1.5 V", "800.0", "2.528", "-7.05", "750.29", "35.59", "1.165"
+   "ff_hot, 5 dBm, 1.5 V", "100.0", "1.469", "-2.40", "-2.96", "-0.14", "0.484"
+   "ff_hot, 5 dBm, 1.5 V", "189.1", "1.930", "-4.40", "-1.76", "-0.08", "0.799"
+   "ff_hot, 5 dBm, 1.5 V", "200.0", "1.971", "-4.61", "5.82", "0.28", "0.825"
+   "ff_hot, 5 dBm, 1.5 V", "400.0", "2.264", "-6.07", "361.20", "17.13", "0.995"
+   "ff_hot, 5 dBm, 1.5 V", "800.0", "2.418", "-6.45", "649.08", "30.79", "1.094"
+   "ss_cold, 0 dBm, 1.5 V", "100.0", "1.249", "-2.96", "-0.11", "-0.02", "0.328"
+   "ss_cold, 0 dBm, 1.5 V", "200.0", "1.620", "-5.85", "-0.15", "-0.02", "0.565"
+   "ss_cold, 0 dBm, 1.5 V", "315.0", "1.936", "-9.43", "-0.15", "-0.02", "0.767"
+   "ss_cold, 0 dBm, 1.5 V", "400.0", "2.093", "-12.26", "6.35", "0.95", "0.876"
+   "ss_cold, 0 dBm, 1.5 V", "800.0", "2.277", "-17.29", "161.93", "24.29", "1.001"
+   "ff_hot, 0 dBm, 1.5 V", "100.0", "1.229", "-2.39", "-0.81", "-0.12", "0.272"
+   "ff_hot, 0 dBm, 1.5 V", "200.0", "1.462", "-4.70", "-2.88", "-0.43", "0.480"
+   "ff_hot, 0 dBm, 1.5 V", "400.0", "1.881", "-9.59", "-4.34", "-0.65", "0.767"
+   "ff_hot, 0 dBm, 1.5 V", "436.6", "1.932", "-10.47", "-1.15", "-0.17", "0.801"
+   "ff_hot, 0 dBm, 1.5 V", "461.6", "1.961", "-11.02", "3.80", "0.57", "0.821"
+   "ff_hot, 0 dBm, 1.5 V", "800.0", "2.118", "-14.27", "127.95", "19.19", "0.924"
+   "ss_cold, 5 dBm, 1.2 V", "100.0", "1.502", "-2.96", "-0.12", "-0.00", "0.584"
+   "ss_cold, 5 dBm, 1.2 V", "189.0", "1.935", "-4.91", "132.79", "5.04", "0.863"
+   "ss_cold, 5 dBm, 1.2 V", "192.3", "1.942", "-4.94", "143.65", "5.45", "0.867"
+   "ss_cold, 5 dBm, 1.2 V", "200.0", "1.956", "-5.01", "168.73", "6.40", "0.876"
+   "ss_cold, 5 dBm, 1.2 V", "400.0", "2.124", "-5.79", "582.82", "22.12", "0.996"
+   "ss_cold, 5 dBm, 1.2 V", "800.0", "2.210", "-6.05", "845.97", "32.10", "1.064"
+   "ff_hot, 5 dBm, 1.2 V", "100.0", "1.316", "-2.39", "-1.41", "-0.05", "0.483"
+   "ff_hot, 5 dBm, 1.2 V", "200.0", "1.772", "-4.29", "83.51", "3.17", "0.769"
+   "ff_hot, 5 dBm, 1.2 V", "347.2", "1.935", "-5.08", "415.86", "15.78", "0.882"
+   "ff_hot, 5 dBm, 1.2 V", "400.0", "1.971", "-5.20", "490.88", "18.63", "0.906"
+   "ff_hot, 5 dBm, 1.2 V", "800.0", "2.096", "-5.48", "762.34", "28.93", "0.993"
+
+The rf amplitude at the set point agrees with the architecture's: 0.76 to
+0.80 V with a 1.5 V cell against 0.8 V, and 0.86 to 0.88 V with a 1.2 V
+cell against 0.9 V.
+
+Verdict. A 1.5 V cell does not charge at the set point. At 0 and 5 dBm, at
+both corners, it discharges by 0.2 to 1.8 uA, because an rf amplitude of
+0.8 V leaves mid short of a 1.5 V cell by about the devices' drops. The
+charge resumes only above the set point: at ff_hot, 0 dBm, 461.6 ohm gives
+3.8 uA at 1.961 V, and at ss_cold, 5 dBm, 200 ohm gives 68.6 uA at
+2.208 V, while 141.6 ohm still drains at 1.947 V. A 1.2 V cell keeps
+charging at 5 dBm (133 uA at ss_cold, 416 uA at ff_hot), with PCE of 5 and
+16%. S11 holds -6 dB at 0 dBm (-9.4 and -10.5 dB) but not at 5 dBm, where
+the shunt that sets the stress leaves -4.1 to -5.1 dB, because the match is
+sized for the rectifier's own input resistance. A linear shunt that cuts
+the input in phase therefore reaches a safe stress at every point, but only
+by giving up the 1.5 V cell's charge and, at 5 dBm, the -6 dB match. Stress
+here counts the RF turn-on, as the specification's row does.
