@@ -1,17 +1,18 @@
 # Rectifier core layout
 
 # Device sizes, as in the schematic
-set m1_w 360
-set m1_l 0.35
-set m1_nf 36
-set m2_w 60
+set m1_w 450
+set m1_l 0.45
+set m1_nf 45
+set m2_w 90
 set m2_l 0.25
-set m2_nf 6
+set m2_nf 9
 set cr_side 39
-set cb_side 22
-set ra_l 6400
-set rb_l 200
-set rc_l 6400
+set cbn_side 18
+set cbp_side 28
+set ra_l 7200
+set rb_l 1400
+set rc_l 7200
 set rg_l 1800
 set section_l 10
 set sections 20
@@ -310,7 +311,7 @@ set sn_ring_right [expr {[lindex $bounds 2] - $ring_inset}]
 
 # CBN and M2. Source and drain metal covers only the half of each finger
 # where its via bar lands, which keeps strip-to-strip capacitance off mid.
-lassign [place cbn cap_mim_m3_1 [expr {$sn_ring_right + $clearance}] $band_y w $cb_side l $cb_side] nx0 ny0 nx1 ny1
+lassign [place cbn cap_mim_m3_1 [expr {$sn_ring_right + $clearance}] $band_y w $cbn_side l $cbn_side] nx0 ny0 nx1 ny1
 set m2_finger [expr {$m2_w / $m2_nf}]
 set m2_bounds [place m2 nfet_01v8_lvt 0 0 w $m2_finger l $m2_l nf $m2_nf viagr 100 viadrn -50 viasrc +50]
 set dnw_margin [expr {$dnwell_inside + $tap_to_nwell}]
@@ -328,7 +329,7 @@ set m1_finger [expr {$m1_w / $m1_nf}]
 set m1_bounds [place m1 pfet_01v8_lvt 0 0 w $m1_finger l $m1_l nf $m1_nf viagl 100 viadrn -50 viasrc +50]
 set m1_block [expr {$nwell_space + $nwell_width}]
 set m1_cx [expr {$rx1 + $clearance + $m1_block + ([lindex $m1_bounds 2] - [lindex $m1_bounds 0]) / 2}]
-set cbp_bounds [place cbp cap_mim_m3_1 0 $band_y w $cb_side l $cb_side]
+set cbp_bounds [place cbp cap_mim_m3_1 0 $band_y w $cbp_side l $cbp_side]
 lassign [move_by cbp [expr {$m1_cx - [lindex [centre $cbp_bounds] 0]}] 0] px0 py0 px1 py1
 set m1_cy [expr {$py1 + $clearance + $m1_block + ([lindex $m1_bounds 3] - [lindex $m1_bounds 1]) / 2}]
 set m1_bounds [move_by m1 [expr {$m1_cx - [lindex [centre $m1_bounds] 0]}] [expr {$m1_cy - [lindex [centre $m1_bounds] 1]}]]
@@ -490,10 +491,10 @@ rect metal2 $x [expr {$gate_route_y - $strap / 2}] $m2_cx [expr {$gate_route_y +
 set gate_n_pin [list [expr {($m2_cx + $x) / 2}] $gate_route_y]
 
 # Gate capacitors: top plates up to the gates, bottom plates down to the grf rail
-foreach {name gate_x stack_y} [list cbp $m1_cx $cbp_stack_y cbn $m2_cx $cbn_stack_y] {
+foreach {name gate_x stack_y side} [list cbp $m1_cx $cbp_stack_y $cbp_side cbn $m2_cx $cbn_stack_y $cbn_side] {
     lassign [bounds $name] cx0 cy0 cx1 cy1
-    set plate_x [expr {$cx0 + $cap_surround + $cb_side / 2.0}]
-    set plate_y [expr {$cy0 + $cap_surround + $cb_side / 2.0}]
+    set plate_x [expr {$cx0 + $cap_surround + $side / 2.0}]
+    set plate_y [expr {$cy0 + $cap_surround + $side / 2.0}]
     rect metal4 [expr {$gate_x - $plate_strap / 2}] $plate_y [expr {$gate_x + $plate_strap / 2}] [expr {$stack_y + $plate_strap / 2}]
     stack $gate_x $stack_y 1 4
     rect metal3 [expr {$plate_x - $plate_strap}] 0 [expr {$plate_x + $plate_strap}] [expr {$cy0 + $plate_strap}]

@@ -10,42 +10,48 @@ T {Rectifier devices} -280 -900 0 0 0.3 0.3 {}
 T {CR: 3 pF, large against
 the roughly 0.3 pF at mid,
 so mid follows rf.} -280 -690 0 0 0.2 0.2 {}
-T {M1: L 0.35 um, the
-specification's least PMOS
-length. W 360 um in 36
+T {M1: L 0.45 um, above the
+least 0.35 um, cuts its RF-off
+leakage at ff_hot about 3 times,
+which pays for the wider tap
+separation. W 450 um in 45
 fingers of 10 um keeps mid
-within 0.37 V of vss at
-0 dBm. About 1.2 pF of gate.} 0 -690 0 0 0.2 0.2 {}
+within 0.41 V of vss at 0 dBm.
+About 1.7 pF of gate.} 0 -690 0 0 0.2 0.2 {}
 T {M2: L 0.25 um, longer than
-the least 0.15 um, halves the
-RF-off stack leakage at ff_hot.
-W 60 um in 6 fingers, a sixth
-of M1, gives about M1's drop:
-mid 0.43 V over vbat against
-0.37 V under vss at 0 dBm (tt,
-extracted core).} 300 -690 0 0 0.2 0.2 {}
+the least 0.15 um, where this
+device leaks least at ff_hot.
+W 90 um in 9 fingers lowers its
+drop and so rf's swing, which
+sets the stress of the gate
+pairs. mid 0.35 V over vbat
+against 0.41 V under vss at
+0 dBm (tt, extracted core).} 300 -690 0 0 0.2 0.2 {}
 T {Gate DC blocks} 620 -900 0 0 0.3 0.3 {}
-T {CBP, CBN: 1 pF each. With
-the gate capacitance they set
-the load that L2 carries
-below its resonance.} 620 -690 0 0 0.2 0.2 {}
+T {CBP 1.6 pF, CBN 0.68 pF.
+Each sets its gate's share of
+the grf swing against the gate
+capacitance: gate_n 0.90 and
+gate_p 0.86 times grf at 0 dBm.} 620 -690 0 0 0.2 0.2 {}
 T {Bias divider} 760 -460 0 0 0.3 0.3 {}
-T {RA, RB, RC: about 12 Mohm in all
-for a bias current near 120 nA
-at 1.5 V. Both taps near vbias/2,
-1.5% apart. A wider separation
-turns on the RF-off stack at
-ff_hot, because both bodies
+T {RA, RB, RC: about 14 Mohm in all
+for a bias current near 95 nA
+at 1.5 V. Taps 8.9% of vbias apart
+about vbias/2. The separation lowers
+the stress of both gate pairs at
+0 dBm, and the RF-off stack leakage
+that it raises at ff_hot sets its
+upper bound, because both bodies
 sit at mid.} 760 -260 0 0 0.2 0.2 {}
 T {Operating values} -760 -440 0 0 0.3 0.3 {}
 T {tt, 0 dBm, 1.2 V cell, extracted core,
-held pce bench (make pins), last 100 cycles.
-tapn 0.609 V, tapp 0.591 V, equal
+held pins bench, last 100 cycles.
+tapn 0.653 V, tapp 0.547 V, equal
 to their operating points.
-Bias current 91.8 nA.
+Bias current 75.6 nA.
 Amplitude, half of peak to peak:
-gate_n 1.45 V, gate_p 1.30 V,
-rf 0.98 V for reference.
+gate_n 1.33 V, gate_p 1.27 V,
+grf 1.47 V, rf 0.96 V.
 Gate DC stays at its tap level.} -760 -380 0 0 0.2 0.2 {}
 T {Gate feed resistors} -280 -60 0 0 0.3 0.3 {}
 T {RGN, RGP: 2 Mohm each, so the RF at a gate never reaches the divider
@@ -75,9 +81,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} -200 -790 0 0 {name=l1 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -200 -730 0 0 {name=l2 sig_type=std_logic lab=rf}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -760 0 0 {name=M1
-W=360
-L=0.35
-nf=36
+W=450
+L=0.45
+nf=45
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,9 +98,9 @@ C {devices/lab_pin.sym} 80 -730 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 40 -760 0 0 {name=l4 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 80 -790 0 1 {name=l5 sig_type=std_logic lab=mid}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -760 0 0 {name=M2
-W=60
+W=90
 L=0.25
-nf=6
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -110,8 +116,8 @@ C {devices/lab_pin.sym} 340 -760 0 0 {name=l7 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 380 -730 0 1 {name=l8 sig_type=std_logic lab=mid}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -760 0 0 {name=CBP
 model=cap_mim_m3_1
-W=22
-L=22
+W=28
+L=28
 MF=1
 spiceprefix=X
 }
@@ -119,15 +125,15 @@ C {devices/lab_pin.sym} 700 -790 0 0 {name=l9 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 700 -730 0 0 {name=l10 sig_type=std_logic lab=grf}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -760 0 0 {name=CBN
 model=cap_mim_m3_1
-W=22
-L=22
+W=18
+L=18
 MF=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 900 -790 0 0 {name=l11 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 900 -730 0 0 {name=l12 sig_type=std_logic lab=grf}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 -340 0 0 {name=RA
-L=6400
+L=7200
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -136,7 +142,7 @@ C {devices/lab_pin.sym} 840 -370 0 0 {name=l19 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 840 -310 0 0 {name=l20 sig_type=std_logic lab=tapn}
 C {devices/lab_pin.sym} 820 -340 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -340 0 0 {name=RB
-L=200
+L=1400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -145,7 +151,7 @@ C {devices/lab_pin.sym} 1040 -370 0 0 {name=l22 sig_type=std_logic lab=tapn}
 C {devices/lab_pin.sym} 1040 -310 0 0 {name=l23 sig_type=std_logic lab=tapp}
 C {devices/lab_pin.sym} 1020 -340 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1240 -340 0 0 {name=RC
-L=6400
+L=7200
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
