@@ -46,6 +46,7 @@ unit: netlist
 	$(PYTHON) tests/test_datasheet_plots.py
 	$(PYTHON) tests/test_energy_balance.py
 	$(PYTHON) tests/test_studies.py
+	$(PYTHON) tests/test_drive_steps.py
 	@rm -rf $(BUILD)/datasheet && mkdir -p $(BUILD)/datasheet
 	$(PYTHON) study/datasheet_plots.py --sweep doc/sweep.csv --model doc/model_sweep.csv --out $(BUILD)/datasheet
 
@@ -203,3 +204,9 @@ weak-rf-estimate: netlist layout
 
 limiter-setpoint: netlist layout
 	$(PYTHON) study/limiter/setpoint.py --jobs $(STUDY_JOBS) --out $(BUILD)/limiter
+
+# Rerun the design steps of the gate drive revision on the schematic with the drawn core's wiring (outside CI)
+.PHONY: drive-steps
+drive-steps: netlist layout
+	$(SIGNOFF) extract signoff/harvester.toml rectifier_core
+	$(PYTHON) study/drive_steps.py build/extracted/rectifier_core.spice --jobs $(STUDY_JOBS)

@@ -77,10 +77,20 @@ mechanism and the order of the drain at the lowest inputs only. At -10 dBm
 the 1.2 V cell is 1 dB below its sensitivity and already nearly charges,
 while the 1.5 V cell drains 5.27 uA through the backwards path above.
 
-Fix: none in this design. The tap separation sets the RF-off stack leakage,
-and a smaller one cuts both drains but raises the stress at 0 dBm. A drain
-that stays near the RF-off figure under weak RF needs compensation that acts
-only while mid reaches the rails.
+The figures above belong to the first release. The revised drive (Stress at
+the operating point, below) has a lower gate gain and a longer M1, so the
+backwards path opens less, but its wider tap separation raises the RF-off
+stack leakage. At ff_hot, 1.5 V it drains 0.65 uA at -20 dBm, 1.32 uA at
+-15 dBm and 4.23 uA at -10 dBm, against 430 nA with RF off, and at 1.2 V up
+to 1.21 uA at -12.5 dBm (``make sweep`` of the revised design, extracted
+core, doc/weak_rf.csv).
+
+Fix: none in a static drive. The tap separation sets the RF-off stack
+leakage, and a smaller one cuts both drains but raises the stress at 0 dBm,
+which the revision had to bring under 1.98 V. The drain under weak RF stays
+open as weak_rf_drain in signoff/pending. A drain that stays near the RF-off
+figure under weak RF needs compensation that acts only while mid reaches the
+rails.
 
 Well junction cards
 -------------------
@@ -439,3 +449,111 @@ The first M1 block deck swept mid up to 2.2 V. With a 1.5 V cell at tt and
 sweep``). The law never extrapolates, so the run failed rather than read a
 wrong figure. The fix was to sweep mid up to vdd + 1.1 V and the gate up to
 vdd + 1.6 V, as the M2 deck already did relative to the cell.
+
+Stress at the operating point
+-----------------------------
+
+The drive of the first release put more than 1.98 V across M2's gate and
+vbat at its own operating point, 0 dBm into a 1.2 V cell: 2.01 V at tt and
+2.08 V at ss_cold (``make sweep`` of that design, extracted core). Each gate
+swings about its tap, so with Gn and Gp the peak drives of M2 and M1 and
+s = tapn - tapp::
+
+    M2 gate to vbat = Gn + 2 (vbat - tapn)
+    M1 gate to vss  = Gp + 2 tapp
+    sum             = 2 vbat - 2 s + Gn + Gp
+
+A lower gate gain does not lower the sum by much, because the weaker
+devices then drop more and rf swings further, which restores the gate
+amplitude. What lowers it is a wider tap separation, or stronger devices
+whose smaller drops shrink rf's swing. Both raise the RF-off stack leakage
+at ff_hot, so the revision pays for them with a longer M1, which cuts the
+RF-off stack leakage at ff_hot, 1.5 V about 1.7 times from 0.35 to 0.4 um and
+4 times at 0.5 um (idle bench on the schematic, same taps), and with a
+longer divider.
+
+The steps below were rerun by ``make drive-steps``, which simulates the
+core's schematic at each step's sizes with the wiring capacitance of the
+drawn core (study/drive_steps.py, doc/drive_steps.csv). At the revised sizes
+it reads within 0.02 V, 0.3 points of PCE and 0.5 uA of the extracted core.
+Stress is at 0 dBm into 1.2 V, charge at ss_cold, -8 dBm, 1.2 V and drain at
+ff_hot, 1.5 V, RF off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Stress tt / ss_cold / ff_hot (V)
+     - PCE tt / ss_cold (%)
+     - Charge (uA)
+     - Drain (nA)
+     - What broke
+   * - first release
+     - 2.023 / 2.095 / 1.977
+     - 55.7 / 54.2
+     - 11.3
+     - 315
+     - stress above 1.98 V at tt and ss_cold
+   * - 1. taps 6 % apart
+     - 1.980 / 2.048 / 1.940
+     - 55.9 / 54.9
+     - 14.3
+     - 536
+     - stress still above 1.98 V, drain over the 500 nA row
+   * - 2. taps 10 % apart, M2 90 um, CBN 16 um
+     - 1.899 / 1.932 / 1.877
+     - 54.4 / 54.1
+     - 9.6
+     - 1123
+     - drain more than twice the row
+   * - 3. M1 520/0.5 um, CBP 30 um, L2 21 nH, L1 31.5 nH, taps 9 % apart
+     - 1.868 / 1.934 / 1.847
+     - 50.0 / 45.9
+     - 2.4
+     - 345
+     - the larger M1 detuned the match on the drawn core, and the charge at
+       -8 dBm fell to 1.0 uA there (extracted, S11 -6.8 dB at tt, 0 dBm)
+   * - 4. M1 400/0.4 um, CBP 26 um, CBN 20 um, L2 24 nH, taps 6 % apart
+     - 1.919 / 1.963 / 1.897
+     - 56.8 / 54.4
+     - 4.9
+     - 391
+     - 1.97 V at ss and sf crossings, too little margin to 1.98 V
+   * - revised: M1 450/0.45 um, CBP 28 um, CBN 18 um, L2 23 nH, L1 29.5 nH,
+       taps 8.9 % apart
+     - 1.908 / 1.935 / 1.892
+     - 56.1 / 53.2
+     - 3.6
+     - 424
+     - charge at -8 dBm under the 5 uA aim, drain over the 400 nA aim
+
+Step 3 ran extracted before its match was retuned: ``signoff sim
+study/harvester.toml pce`` read 43.8 % and S11 -6.85 dB at ss_cold, 0 dBm,
+and 1.03 uA at ss_cold, -8 dBm. Its M1 gate bars and the 30 um CBP add about
+150 fF to gate_p in the extraction, which the lower L2 could not carry at
+-8 dBm.
+
+Result. The revised drive meets 1.98 V at every corner and crossing on the
+extracted core, and the 1.93 V aim at tt, ss_cold and ff_hot, but not at every
+crossing (see doc/studies.rst, Crossings). Two aims of the revision are
+missed by a little: the charge at ss_cold, -8 dBm is about 4 uA against
+5 uA, and the RF-off drain at ff_hot, 1.5 V is about 430 nA against 400 nA.
+Both follow from the same trade, because a wider tap separation raises the
+drain, and more gate gain or a smaller separation raises the stress. A gate
+gain that falls with input power lifts all three, which needs the limiter.
+
+Gate feed sections in res_xhigh_po
+----------------------------------
+
+The gate-end feed sections lose 12.4 points at ss_cold, -8 dBm, 1.2 V on
+the first release (``make loss-split``). Each section is a distributed RC
+line whose input conductance is about sqrt(w C' / 2 R'), so a poly of six
+times the sheet resistance at the same width should lower the loss by about
+2.5 times. Sections of res_xhigh_po_0p35 were tried on the schematic. A
+1,000-cycle pce run that takes about 10 s with res_high_po sections had not
+finished after 16 minutes, because the kit's res_xhigh_po is a behavioural
+resistor whose value depends on the voltages across it and to the substrate.
+An extracted run would take hours, so the variant was dropped and the runs
+were stopped. Fix: none. The sections stay in res_high_po_0p35, and the
+revision lowers their loss only through the smaller gate swing at -8 dBm
+(see doc/studies.rst, Loss split).

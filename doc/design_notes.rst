@@ -23,29 +23,32 @@ shared divider (RA, RB, RC) from vbias. Both bodies sit at mid.
      - Value
      - Reason
    * - M1
-     - W 360 um, L 0.35 um, 36 fingers
-     - the PMOS is the weaker device; this width keeps mid within 0.4 V of
-       vss at 0 dBm
+     - W 450 um, L 0.45 um, 45 fingers
+     - the length cuts the RF-off stack leakage, which pays for the wider tap
+       separation; the width keeps mid within 0.41 V of vss at 0 dBm
    * - M2
-     - W 60 um, L 0.25 um, 6 fingers
-     - L above the least 0.15 um halves the RF-off stack leakage
+     - W 90 um, L 0.25 um, 9 fingers
+     - L above the least 0.15 um halves the RF-off stack leakage; the width
+       lowers M2's drop, and with it rf's swing and the gate pair stress
    * - CR
      - 3 pF (39 x 39 um MIM)
      - large against the capacitance at mid
    * - CBN, CBP
-     - 1 pF each (22 x 22 um MIM)
-     - set the gate branch load with the gate capacitance
+     - 1.6 pF and 0.68 pF (28 x 28 and 18 x 18 um MIM)
+     - set each gate's share of the grf swing against its gate capacitance
    * - RA, RB, RC
-     - 6400, 200, 6400 um of res_high_po 0.35 um
-     - about 12 Mohm, taps near vbias/2 and 1.5% apart
+     - 7200, 1400, 7200 um of res_high_po 0.35 um
+     - about 14 Mohm, taps about vbias/2 and 8.9% apart, which lowers the
+       stress of both gate pairs at 0 dBm (design_failures.rst, Stress at
+       the operating point)
    * - RGN, RGP
      - 2000 um each, 200 um at the gate in 20 sections
      - keep the RF off the taps; one resistor end per gate
    * - L1, C1
-     - 31 nH (board), 2 x 2 um MIM
+     - 29.5 nH (board), 2 x 2 um MIM
      - rf over the cell at -8 dBm, S11 under -8 dB at 0 dBm
    * - L2
-     - 29 nH (board)
+     - 23 nH (board)
      - below resonance with the gate branch, so the gates follow mid
 
 Swing budget

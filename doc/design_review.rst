@@ -290,8 +290,8 @@ while it conducts, and s is tapn - tapp.
        near sensitivity), both cells and every corner, before a lever is
        chosen. The lasting fix is compensation that acts only while mid
        reaches the rails, which needs a loop.
-     - the weak-RF sweep from -20 dBm in ``make sweep`` (not built yet);
-       a row at the worst point once it is met
+     - the weak-RF sweep from -20 dBm in ``make sweep`` (doc/weak_rf.csv);
+       the pending key weak_rf_drain, a row at the worst point once it is met
    * - G2
      - ss_cold, 0 dBm, 1.2 V: the M2 gate to vbat and M1 gate to vss pairs
        read 2.08 and 2.00 V, and both must reach 1.93 V. For gates
@@ -305,8 +305,8 @@ while it conducts, and s is tapn - tapp.
        identities: the tap common mode balances the two devices, then s or
        the drives pay for the sum. The 1.5 V rating and the 5 dBm row need
        the RF limited, which is the limiter's work.
-     - stress_0dbm, a project row at 0 dBm into 1.2 V at every corner (not
-       built yet); stress at 0 dBm in the crossings record
+     - stress_0dbm, a project row at 0 dBm into 1.2 V at every corner; the
+       design steps of ``make drive-steps``; stress at 0 dBm in the crossings record
        (doc/studies.rst); the safe input power table
    * - G3
      - ss_cold, 0 dBm, 1.2 V, stress over the whole run. A gate DC level
@@ -321,8 +321,8 @@ while it conducts, and s is tapn - tapp.
        gates' DC path, with an attack of about 10 cycles, and stress is
        judged over the whole run from RF turn-on.
      - the stress rows, taken over the whole run; the gate clamp attempt
-       (doc/stress/gate_clamps.rst); the limiter set-point study (not built
-       yet)
+       (doc/stress/gate_clamps.rst); the limiter set-point study (``make
+       limiter-setpoint``)
    * - G4
      - Any free-gate deck. bench/measure.inc took a DUT without listed
        gates as having both gates at mid, so M2 gate to vbat (2.08 V at
@@ -372,7 +372,8 @@ from the review.
      - None in the model yet. The split is to be checked against the
        transistor energy balance at every sweep point before the model is
        used to choose a lever.
-     - model_agreement (PCE only); ``make loss-split`` (not built yet)
+     - model_agreement (PCE only); ``make loss-split``, which puts the
+       model's split beside the transistors' (doc/model.rst)
    * - ss_cold, -8 dBm, 1.2 V. The gate-end feed sections lose 12.4 points,
        four times both devices together, so they set the sensitivity and
        with it the gain that the -8 dBm row needs. Each feed is a
@@ -382,8 +383,9 @@ from the review.
      - Lower the feed's C'/R'. A device in the DC path instead must hold the
        1.98 V rule, must not rectify the gate swing, and its leakage sets
        the gate DC.
-     - ``make loss-split`` (not built yet); charge_m8dbm on the extracted
-       core
+     - ``make loss-split``; charge_m8dbm on the extracted core; the
+       res_xhigh_po attempt (design_failures.rst, Gate feed sections in
+       res_xhigh_po)
 
 Fourth round
 ------------
@@ -415,8 +417,8 @@ built yet.
      - serious
      - Cut the input in phase, with a linear shunt at rf, so that the gates
        keep 1.56 times rf in phase with mid.
-     - the limiter set-point study, ``make limiter-setpoint`` (not built
-       yet); charge at 0 and 5 dBm into 1.5 V and stress_5dbm with the
+     - the limiter set-point study, ``make limiter-setpoint``
+       (doc/studies.rst); charge at 0 and 5 dBm into 1.5 V and stress_5dbm with the
        limiter block (not built yet)
    * - L2
      - ss_cold, 0 dBm, 1.5 V. mid goes 0.41 V past vbat, inside the 0.48 V
@@ -448,9 +450,9 @@ built yet.
      - A reference whose error fits the window and whose current fits the
        drain headroom, or a lower static target. The limiter's idle load is
        sized into L2 and the match.
-     - pce_0dbm and stress_0dbm with the limiter in (the limiter block and
-       stress_0dbm are not built yet); the limiter set-point study (not
-       built yet)
+     - pce_0dbm and stress_0dbm with the limiter in (the limiter block is
+       not built yet); the limiter set-point study (``make
+       limiter-setpoint``)
    * - L5
      - 5 dBm, both cells. A thick-oxide NMOS shunt on a node that swings
        from -2.0 to 2.15 V forward-biases its drain junction below -0.6 V

@@ -1,7 +1,7 @@
 Rectifier core layout
 =====================
 
-The drawn rectifier core is 142.3 um wide and 156.2 um tall (22,196 um2).
+The drawn rectifier core is 165.5 um wide and 159.1 um tall (26,339 um2).
 The resistor divider and the gate feeds fill the upper two thirds, and the
 transistors and MIM capacitors sit in a band below them. The script
 ``layout/rectifier_core.tcl`` draws the whole cell in Magic from the kit's
@@ -29,16 +29,16 @@ because their swing would couple onto the poly lines.
    * - Block
      - Drawn as
    * - M1
-     - pfet_01v8_lvt, 36 fingers of 10 um, L 0.35 um, in its n-well at mid
+     - pfet_01v8_lvt, 45 fingers of 10 um, L 0.45 um, in its n-well at mid
    * - M2
-     - nfet_01v8_lvt, 6 fingers of 10 um, L 0.25 um, in an isolated p-well
+     - nfet_01v8_lvt, 9 fingers of 10 um, L 0.25 um, in an isolated p-well
        at mid over a deep n-well at vbat
    * - CR
      - 2 x 2 MIM units of 19.425 um
    * - CBP, CBN
-     - one 22 x 22 um MIM each
+     - one MIM each, 28 x 28 um (CBP) and 18 x 18 um (CBN)
    * - RA, RB, RC, RGN, RGP
-     - 170 segments of 100 um of res_high_po_0p35 in one array
+     - 198 segments of 100 um of res_high_po_0p35 in one array
    * - gate-end feed sections
      - two arrays of 20 contacted segments of 10 um
 
@@ -78,8 +78,8 @@ Every pin is a label on metal in the top cell.
 Divider and feeds
 -----------------
 
-RA and RC are 64 segments each, interleaved in A C C A units along the
-array. RB takes two segments, and RGN and RGP take 18 each at the two ends of
+RA and RC are 72 segments each, interleaved in A C C A units along the
+array. RB takes 14 segments, and RGN and RGP take 18 each at the two ends of
 the array. Two dummy segments at each end have both contacts tied to the
 array's substrate ring at vss. Neighbouring segments in a chain are joined on
 met1 in their contact heads, and a chain that skips over other segments hops
@@ -102,18 +102,19 @@ In an A C C A unit the RA positions (0 and 3 pitches) and the RC positions
 drawn two pitches (p = 0.83 um) to the right of its place in the pattern,
 leaves a residue::
 
-    (RA - RC) / RA = 2 g p / 64 = g p / 32.
+    (RA - RC) / RA = 2 g p / 72 = g p / 36.
 
 Because RB is small against RA, both taps then move together by::
 
-    dV = -vbias (RA - RC) / (4 RA) = -vbias g p / 128,
+    dV = -vbias (RA - RC) / (4 RA) = -vbias g p / 144,
 
 which is 0.1 uV for g = 1 % per mm and vbias = 1.5 V. The tap separation,
-vbias RB / (RA + RB + RC) or about 23 mV, changes by the fraction g d, where
-d = 53 um is the distance from RB to the centre of the array, so by 12 uV.
+vbias RB / (RA + RB + RC) or about 133 mV at 1.5 V, changes by the fraction
+g d, where d = 59 um is the distance from RB's centre to the centre of the
+array, so by 79 uV.
 A gradient across the array (along the segments) does not enter at all,
 because every segment spans the same height. For comparison, RA and RC drawn
-side by side would move both taps by vbias g (53 um) / 4, about 0.2 mV.
+side by side would move both taps by vbias g (59 um) / 4, about 0.2 mV.
 
 Capacitors
 ----------
@@ -142,7 +143,7 @@ At high input power mid goes up to 0.7 V below vss and M1's n-well injects
 electrons into the substrate. An n-well collector ring at vss surrounds M1's
 substrate ring at the least n-well spacing (1.27 um) from M1's n-well, so
 that the substrate current it collects comes from vss rather than the cell.
-CR sits between the two transistors, so the deep n-well lies 55.1 um from the
+CR sits between the two transistors, so the deep n-well lies 52.3 um from the
 collector ring, against the least 4.5 um.
 
 The drawn areas and perimeters, for the junction cards in
@@ -157,20 +158,20 @@ The drawn areas and perimeters, for the junction cards in
      - Perimeter (um)
    * - M1 n-well
      - mid over vss
-     - 301.2
-     - 73.8
+     - 426.3
+     - 94.3
    * - M2 p-well, inside the deep n-well's frame
      - mid over vbat
-     - 63.9
-     - 35.1
+     - 83.9
+     - 38.3
    * - deep n-well as drawn
      - vbat over vss
-     - 104.3
-     - 43.3
+     - 127.6
+     - 46.5
    * - deep n-well with its n-well frame
      - vbat over vss
-     - 122.2
-     - 46.5
+     - 146.9
+     - 49.7
 
 Extraction
 ----------
@@ -179,14 +180,15 @@ Extraction is capacitance only. Magic's tech file carries the well
 capacitance as an area term of 120 aF/um2 (n-well and deep n-well to the
 substrate, p-well to the deep n-well), with no perimeter term and no bias
 dependence, so the junction cards need no capacitance of their own. The
-extracted core carries about 74 fF from mid to vss (36 fF of it M1's
-n-well), 16 fF from mid to vbat and 18 fF from vbat to vss.
+extracted core carries about 91 fF from mid to vss (51 fF of it M1's
+n-well), 22 fF from mid to vbat and 21 fF from vbat to vss.
 
 Note that Magic also counts met4 over met3 inside each MIM (84 aF/um2),
-where the top plate shields it in silicon. That adds 141 fF from mid to rf
-and 44 fF from each gate to grf, in parallel with CR, CBP and CBN (about 4 %
-of each). Taking these three capacitors out of the extracted netlist raises
-the tt figure below by 0.1 point.
+where the top plate shields it in silicon. That adds 141 fF from mid to rf,
+70 fF from gate_p to grf and 30 fF from gate_n to grf, in parallel with CR,
+CBP and CBN (about 4 % of each). On the first release's core, taking these three capacitors out of
+the extracted netlist raised PCE at tt, 0 dBm by 0.1 point. That was not
+rerun on the revised core.
 
 The source and drain metal of both transistors covers only the half of each
 finger where the via bars land, which keeps the sidewall capacitance between
