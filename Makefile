@@ -210,3 +210,9 @@ limiter-setpoint: netlist layout
 drive-steps: netlist layout
 	$(SIGNOFF) extract signoff/harvester.toml rectifier_core
 	$(PYTHON) study/drive_steps.py build/extracted/rectifier_core.spice --jobs $(STUDY_JOBS)
+
+# Rerun the margin steps of the revised drive the same way (outside CI)
+.PHONY: drive-margins
+drive-margins: netlist layout
+	$(SIGNOFF) extract signoff/harvester.toml rectifier_core
+	$(PYTHON) study/drive_steps.py build/extracted/rectifier_core.spice --set margins --jobs $(STUDY_JOBS)

@@ -2,7 +2,7 @@
 
 # Device sizes, as in the schematic
 set m1_w 450
-set m1_l 0.45
+set m1_l 0.48
 set m1_nf 45
 set m2_w 90
 set m2_l 0.25

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import re
 import shutil
 import subprocess
 import sys
@@ -15,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import energy_balance  # noqa: E402
 from energy_balance import GROUPS, BalanceError  # noqa: E402
+from runs import log_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "study/harvester.toml"
@@ -59,21 +59,9 @@ def one_log(folder, bench, name):
     return logs[0]
 
 
-def figures(path):
-    found = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = re.match(r"^(\w+) = (\S+)\s*$", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BalanceError(f"{path} prints {match.group(1)} as '{match.group(2)}'") from None
-    return found
-
-
 def model_split(path):
     """The model's shares in points, from its bench log."""
-    printed = figures(path)
+    printed = log_figures(path, BalanceError)
     shares = {}
     for name in MODEL_LOSSES:
         key = f"loss_{name}_pts"
@@ -112,7 +100,7 @@ def point(corner, power, vdd, out, schematic):
             energy_balance.check(balance, CLOSURE_LIMIT)
         except BalanceError as error:
             result["error"] = str(error)
-        printed = figures(log)
+        printed = log_figures(log, BalanceError)
         bias = printed.get("bias_na", math.nan)
         balance["points"]["bias"] = 100 * vdd * bias * 1e-9 / balance["available_w"]
         balance["s11_db"] = printed.get("s11_db", math.nan)

@@ -106,6 +106,14 @@ def read_log(path):
     return figures
 
 
+def log_figures(path, error=RunError):
+    """Return read_log's figures with a printed nan as nan, raising error where read_log fails."""
+    try:
+        return {name: math.nan if value is None else value for name, value in read_log(path).items()}
+    except RunError as failure:
+        raise error(str(failure)) from None
+
+
 def read_point(folder_name, corners, keys=AT_KEYS):
     """Split a run folder's name, such as ss_cold_pin_dbm_5.0_vdd_1.5, into its corner and point."""
     item = re.compile(f"({'|'.join(sorted(map(re.escape, keys), key=len, reverse=True))})_({NUMBER})(?:_|$)")

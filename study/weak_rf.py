@@ -10,6 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from runs import log_figures  # noqa: E402
+
 NVT_V = 0.039
 RUN = re.compile(r"^(\w+)_pin_dbm_(-?[\d.]+)_vdd_([\d.]+)$")
 NEEDED = ("gate_n_half_v", "gate_p_half_v", "mid_half_v", "icell_ua")
@@ -32,18 +36,6 @@ def estimate(drain_na, bias_na, swing_n, swing_p, nvt=NVT_V):
     if not stack > 0:
         raise EstimateError(f"the RF-off drain {drain_na:g} nA is not above the bias {bias_na:g} nA")
     return -(bias_na + stack * multiplier(swing_n, swing_p, nvt)) / 1000
-
-
-def read_figures(path):
-    found = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = re.match(r"^(\w+) = (\S+)\s*$", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise EstimateError(f"{path} prints {match.group(1)} as '{match.group(2)}'") from None
-    return found
 
 
 def read_idle(path):
@@ -80,7 +72,7 @@ def main():
             if not match:
                 raise EstimateError(f"{log.parent.name} names no corner, power and cell")
             corner, power, vdd = match.group(1), float(match.group(2)), float(match.group(3))
-            figures = read_figures(log)
+            figures = log_figures(log, EstimateError)
             missing = [name for name in NEEDED if not math.isfinite(figures.get(name, math.nan))]
             if missing:
                 raise EstimateError(f"{log} prints no {', '.join(missing)}")

@@ -10,7 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "study"))
 
-from runs import RunError, read_log, read_point, read_runs, read_values, verdicts  # noqa: E402
+import math  # noqa: E402
+
+from runs import RunError, log_figures, read_log, read_point, read_runs, read_values, verdicts  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 KNOWN = CASES / "runs_known"
@@ -69,6 +71,31 @@ class KnownRuns(unittest.TestCase):
                 found = verdicts(folder)["s11_0dbm_typical"]
                 self.assertEqual(found["status"], "missed")
                 self.assertIn("-6.2501", found["text"])
+
+
+class LogFigures(unittest.TestCase):
+    class StudyError(Exception):
+        pass
+
+    def test_known_figures(self):
+        figures = log_figures(KNOWN / "spec" / "pce" / SLOW / "run.log")
+        self.assertEqual(figures["m2_gate_vbat_v"], 2.63881)
+        self.assertEqual(figures["bias_na"], 118.442)
+
+    def test_nan_kept(self):
+        figures = log_figures(KNOWN / "spec" / "pce" / WEAK / "run.log")
+        self.assertTrue(math.isnan(figures["pce_pct"]))
+
+    def test_garbled_raises_the_study_error(self):
+        with tempfile.TemporaryDirectory() as folder:
+            log = Path(folder) / "run.log"
+            log.write_text("pce_pct = 5x1\n")
+            with self.assertRaisesRegex(self.StudyError, "5x1"):
+                log_figures(log, self.StudyError)
+
+    def test_missing_raises_the_study_error(self):
+        with self.assertRaisesRegex(self.StudyError, "is missing"):
+            log_figures(Path("absent") / "run.log", self.StudyError)
 
 
 class BrokenRuns(unittest.TestCase):

@@ -140,7 +140,7 @@ class ModelSplitTest(Folder):
 
     def test_garbled_share(self):
         log = self.write("command.log", self.LOG.replace("= 29.0", "= 29,0"))
-        with self.assertRaisesRegex(BalanceError, "prints loss_conduction_pts as '29,0'"):
+        with self.assertRaisesRegex(BalanceError, "line 6: '29,0' is no number"):
             loss_split.model_split(log)
 
 

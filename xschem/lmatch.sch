@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {L-match} -300 -300 0 0 0.5 0.5 {}
-T {L1: 29.5 nH board coil, sized on the
-extracted core. 30.5 nH gives more charge at
-ss_cold, -8 dBm (4.8 against 4.1 uA) but
-costs 1.6 points of PCE at 0 dBm.
+T {L1: 30.5 nH board coil, sized on the
+extracted core for charge at ss_cold, -8 dBm
+(4.4 uA). On the schematic with wiring a
+larger L1 lowers it again and costs PCE.
 C1: 2 x 2 um, a trim site only. The core's
 gate branch and the rf pad already exceed the
 shunt capacitance that the match needs.} -80 20 0 0 0.2 0.2 {}
@@ -20,7 +20,7 @@ C {devices/iopin.sym} -260 -180 0 0 {name=p1 lab=port}
 C {devices/iopin.sym} -260 -140 0 0 {name=p2 lab=rf}
 C {devices/iopin.sym} -260 -100 0 0 {name=p3 lab=vss}
 C {coil.sym} 0 -160 0 0 {name=L1
-l=29.5n
+l=30.5n
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -120 -160 0 0 {name=l1 sig_type=std_logic lab=port}

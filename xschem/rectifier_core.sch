@@ -10,14 +10,14 @@ T {Rectifier devices} -280 -900 0 0 0.3 0.3 {}
 T {CR: 3 pF, large against
 the roughly 0.3 pF at mid,
 so mid follows rf.} -280 -690 0 0 0.2 0.2 {}
-T {M1: L 0.45 um, above the
-least 0.35 um, cuts its RF-off
-leakage at ff_hot about 3 times,
-which pays for the wider tap
-separation. W 450 um in 45
-fingers of 10 um keeps mid
-within 0.41 V of vss at 0 dBm.
-About 1.7 pF of gate.} 0 -690 0 0 0.2 0.2 {}
+T {M1: L 0.48 um, above the
+least 0.35 um, cuts the RF-off
+drain at ff_hot, 1.5 V to 366 nA
+against the wider tap separation
+(430 nA at 0.45 um). W 450 um in
+45 fingers of 10 um keeps its
+drop low at 0 dBm. About 1.8 pF
+of gate.} 0 -690 0 0 0.2 0.2 {}
 T {M2: L 0.25 um, longer than
 the least 0.15 um, where this
 device leaks least at ff_hot.
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} -200 -790 0 0 {name=l1 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -200 -730 0 0 {name=l2 sig_type=std_logic lab=rf}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -760 0 0 {name=M1
 W=450
-L=0.45
+L=0.48
 nf=45
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -3,12 +3,15 @@
 
 import argparse
 import math
-import re
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from runs import log_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CONFIG = "study/limiter/harvester.toml"
@@ -26,19 +29,6 @@ EXPECTED_RF_V = {1.2: 0.9, 1.5: 0.8}
 
 class SetPointError(Exception):
     pass
-
-
-def read_figures(path):
-    """Every 'name = number' line of a run log, nan kept; a garbled line fails."""
-    found = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = re.match(r"^(\w+) = (\S+)\s*$", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SetPointError(f"{path} prints {match.group(1)} as '{match.group(2)}'") from None
-    return found
 
 
 def bracket(samples, target=TARGET_V):
@@ -86,7 +76,7 @@ def simulate(corner, power, vdd, ohms, out):
         subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
     logs = sorted(folder.glob("spec/shunt/*/run.log"))
-    figures = read_figures(logs[0]) if len(logs) == 1 else {}
+    figures = log_figures(logs[0], SetPointError) if len(logs) == 1 else {}
     shown = command[:-1] + [str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder)]
     return {name: figures.get(name, math.nan) for name in FIGURES}, " ".join(shown), seconds
 
