@@ -546,14 +546,172 @@ Gate feed sections in res_xhigh_po
 ----------------------------------
 
 The gate-end feed sections lose 12.4 points at ss_cold, -8 dBm, 1.2 V on
-the first release (``make loss-split``). Each section is a distributed RC
-line whose input conductance is about sqrt(w C' / 2 R'), so a poly of six
-times the sheet resistance at the same width should lower the loss by about
-2.5 times. Sections of res_xhigh_po_0p35 were tried on the schematic. A
-1,000-cycle pce run that takes about 10 s with res_high_po sections had not
-finished after 16 minutes, because the kit's res_xhigh_po is a behavioural
-resistor whose value depends on the voltages across it and to the substrate.
-An extracted run would take hours, so the variant was dropped and the runs
-were stopped. Fix: none. The sections stay in res_high_po_0p35, and the
-revision lowers their loss only through the smaller gate swing at -8 dBm
-(see doc/studies.rst, Loss split).
+the first release (``make loss-split``) and 10.7 points on the revised
+drive. Each section is a distributed RC line whose input conductance is
+about sqrt(w C' / 2 R'), so a poly of higher sheet resistance at the same
+width and capacitance per length lowers the loss by the square root of the
+sheet ratio. The 20 gate-end sections of each feed were put in
+res_xhigh_po_0p35 at the same lengths, on the schematic with the drawn
+core's wiring (the deck of ``make drive-margins``, revised core, M1 L
+0.45 um, L1 29.5 nH, ss_cold, -8 dBm, 1.2 V, 1,000 cycles):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate-end sections
+     - Net charge (uA)
+     - S11 (dB)
+     - Worst pair (V)
+     - Run time, 500 cycles
+   * - res_high_po_0p35
+     - 3.60
+     - -2.58
+     - 1.638
+     - 5.5 s
+   * - res_xhigh_po_0p35
+     - 5.17
+     - -2.34
+     - 1.651
+     - 140 s
+
+The feed works as intended. The gates keep their taps (gate offsets under
+0.1 mV) and the charge rises by 1.6 uA, which would meet the 5 uA aim. The
+variant is still not adopted, for two reasons. The kit's res_xhigh_po
+model computes each segment's value from the voltages across it and to the
+substrate, so every run takes about 25 times as long, and an extracted pce
+run of 130 to 300 s would take one to two hours, far past the CI budget.
+Its temperature coefficient is also lost in ngspice (the kit notes), so the
+0 C and 70 C corners would read a room-temperature feed. Fix: none. The
+sections stay in res_high_po_0p35.
+
+Margins of the static drive
+---------------------------
+
+The revised drive left two aims short on the extracted core: charge at
+ss_cold, -8 dBm, 1.2 V of 4.1 uA against 5 uA, and an RF-off drain at
+ff_hot, 1.5 V of 430 nA against 400 nA. Each lever was first read by
+``make drive-margins`` (study/drive_steps.py, set margins), which simulates
+the core's schematic with the drawn core's wiring capacitance at each
+step's sizes (doc/drive_margins.csv, wiring of the core at M1 L 0.45 um).
+That view reads about 0.5 uA below the extracted core at -8 dBm and 6 nA
+below it in drain. Stress is at 0 dBm into 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Stress tt / ss_cold (V)
+     - PCE tt / ss_cold (%)
+     - S11 tt (dB)
+     - Charge (uA)
+     - Drain (nA)
+   * - revised
+     - 1.908 / 1.935
+     - 56.1 / 53.2
+     - -12.3
+     - 3.60
+     - 424
+   * - L1 30.5 nH
+     - 1.904 / 1.931
+     - 54.5 / 51.6
+     - -10.8
+     - 4.28
+     - 424
+   * - L1 31 nH
+     - 1.902 / 1.929
+     - 53.6 / 50.7
+     - -10.2
+     - 4.31
+     - 424
+   * - L1 31.5 nH, divider 20 mm
+     - 1.899 / 1.926
+     - 52.7 / 49.7
+     - -9.6
+     - 4.12
+     - 401
+   * - L1 32.5 nH, divider 20 mm
+     - 1.894 / 1.921
+     - 50.8 / 47.8
+     - -8.6
+     - 3.21
+     - 401
+   * - L1 31.5 nH, L2 24 nH, divider 20 mm
+     - 1.902 / 1.929
+     - 51.9 / 49.2
+     - -8.8
+     - 4.08
+     - 401
+   * - L1 31.5 nH, M2 90/0.3 um, divider 20 mm
+     - 1.908 / 1.932
+     - 52.4 / 49.6
+     - -9.5
+     - 4.36
+     - 438
+   * - M1 L 0.5 um
+     - 1.907 / 1.957
+     - 54.2 / 50.8
+     - -11.2
+     - 3.44
+     - 328
+   * - M1 L 0.475 um, L1 30.5 nH
+     - 1.903 / 1.936
+     - 53.6 / 50.3
+     - -10.4
+     - 4.07
+     - 370
+   * - M1 L 0.475 um, L1 30.5 nH, taps 9.3 % apart
+     - 1.899 / 1.931
+     - 53.6 / 50.4
+     - -10.4
+     - 4.24
+     - 391
+
+Three attempts at the 5 uA aim missed, each recorded here:
+
+1. The feed. res_xhigh_po sections reach 5.17 uA but cannot be simulated
+   in the CI budget (above).
+2. The match. L1 sets the charge at -8 dBm through the match at the
+   rectifier's high input resistance there. The charge peaks near 31 nH at
+   4.3 uA on this view and falls again above it, while every nH costs
+   about 1.6 points of PCE and 1.5 dB of S11 at 0 dBm.
+3. The gate gain and the devices. More L2, a longer M2 or a smaller tap
+   separation with the higher L1 each read 3.0 to 4.4 uA, so none lifts the
+   charge past the L1 optimum.
+
+The drain aim is met by M1's length. M1 L 0.5 um cuts the drain to 328 nA
+and costs 2 points of PCE and 22 mV of stress at ss_cold. A longer divider
+(20 mm) cuts only the bias, by 23 nA, and would widen the drawn core by
+42 segments. The adopted core has M1 450/0.48 um and L1 30.5 nH. M1 drawn
+at 0.475 um did not match its schematic (signoff's LVS found it split into
+29 devices), while 0.48 um matched. The adopted core reads on the extracted
+core (``signoff sim
+signoff/harvester.toml pce --corner tt,ss_cold,ff_hot --at pin_dbm=0,-8 --at
+vdd=1.2`` and ``idle --corner ff_hot --at vdd=1.5``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - M1 L 0.45 um, L1 29.5 nH
+     - M1 L 0.48 um, L1 30.5 nH
+   * - Charge, -8 dBm, 1.2 V, tt / ss_cold / ff_hot (uA)
+     - 7.8 / 4.1 / 11.3
+     - 9.0 / 4.4 / 11.8
+   * - RF-off drain, ff_hot, 1.5 V (nA)
+     - 430
+     - 366
+   * - PCE, 0 dBm, 1.2 V, tt / ss_cold / ff_hot (%)
+     - 56.3 / 53.5 / 55.1
+     - 53.4 / 50.2 / 52.7
+   * - S11, 0 dBm, 1.2 V, tt / ss_cold / ff_hot (dB)
+     - -12.1 / -11.9 / -10.3
+     - -9.9 / -9.5 / -8.8
+   * - Stress, 0 dBm, 1.2 V, tt / ss_cold / ff_hot (V)
+     - 1.896 / 1.930 / 1.878
+     - 1.890 / 1.946 / 1.870
+
+The charge at ss_cold, -8 dBm stays 0.6 uA short of the 5 uA aim, and the
+stress at ss_cold, 0 dBm now lies 16 mV above the 1.93 V design target and
+34 mV inside the 1.98 V limit. A static drive cannot buy the last 0.6 uA
+without one of these figures. A gate gain that falls with input power
+would, which is the work of the limiter and the drive compression routes.

@@ -23,9 +23,10 @@ shared divider (RA, RB, RC) from vbias. Both bodies sit at mid.
      - Value
      - Reason
    * - M1
-     - W 450 um, L 0.45 um, 45 fingers
+     - W 450 um, L 0.48 um, 45 fingers
      - the length cuts the RF-off stack leakage, which pays for the wider tap
-       separation; the width keeps mid within 0.41 V of vss at 0 dBm
+       separation (366 nA of drain at ff_hot, 1.5 V, against 430 nA at
+       0.45 um); the width keeps M1's drop low at 0 dBm
    * - M2
      - W 90 um, L 0.25 um, 9 fingers
      - L above the least 0.15 um halves the RF-off stack leakage; the width
@@ -45,8 +46,8 @@ shared divider (RA, RB, RC) from vbias. Both bodies sit at mid.
      - 2000 um each, 200 um at the gate in 20 sections
      - keep the RF off the taps; one resistor end per gate
    * - L1, C1
-     - 29.5 nH (board), 2 x 2 um MIM
-     - rf over the cell at -8 dBm, S11 under -8 dB at 0 dBm
+     - 30.5 nH (board), 2 x 2 um MIM
+     - the most charge at ss_cold, -8 dBm with S11 under -8 dB at 0 dBm
    * - L2
      - 23 nH (board)
      - below resonance with the gate branch, so the gates follow mid

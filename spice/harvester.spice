@@ -18,7 +18,7 @@ xwells mid vbat vss core_wells
 * once forward biased, so plain level-1 cards with its js and jsw stand in.
 .subckt core_wells mid vbat vss
 * M1 n-well (mid) over the substrate
-dnwell vss mid jnwell area=426.3 pj=94.3
+dnwell vss mid jnwell area=442.7 pj=97.0
 * M2 p-well (mid) over its deep n-well (vbat)
 dpwell mid vbat jpwell area=83.9 pj=38.3
 * deep n-well (vbat) with its n-well ring over the substrate
