@@ -13,6 +13,24 @@ equal to the schematic's.
 .. image:: layout.png
    :width: 60%
 
+Size
+----
+
+The resistor array sets the core's width. Its 198 segments of 100 um
+(RA, RB and RC 15.8 mm, RGN and RGP 1.8 mm each, and four dummies) sit at
+the least res_high_po_0p35 pitch of 0.83 um, 164.3 um in all, and the core
+adds its substrate ring around them. The segment length and the band of
+transistors and MIM capacitors below the array set the height.
+
+The core therefore overruns the area budget of 150 x 150 um (22,500 um2) by
+17 %, and the width alone by 15.5 um. The divider grew from 13.0 to 15.8 mm
+for the wider tap separation of the revised drive, because its length sets
+the bias current at a 1.5 V cell (105 nA at ff_hot) inside the RF-off drain
+aim. Folding the array into more, shorter rows trades width for height and
+leaves the area unchanged. Only a higher sheet resistance would shrink it,
+and res_xhigh_po is not usable in these simulations (design_failures.rst,
+Gate feed sections in res_xhigh_po). The overrun stands as recorded.
+
 Floorplan
 ---------
 
@@ -29,7 +47,7 @@ because their swing would couple onto the poly lines.
    * - Block
      - Drawn as
    * - M1
-     - pfet_01v8_lvt, 45 fingers of 10 um, L 0.45 um, in its n-well at mid
+     - pfet_01v8_lvt, 45 fingers of 10 um, L 0.48 um, in its n-well at mid
    * - M2
      - nfet_01v8_lvt, 9 fingers of 10 um, L 0.25 um, in an isolated p-well
        at mid over a deep n-well at vbat
@@ -158,8 +176,8 @@ The drawn areas and perimeters, for the junction cards in
      - Perimeter (um)
    * - M1 n-well
      - mid over vss
-     - 426.3
-     - 94.3
+     - 442.7
+     - 97.0
    * - M2 p-well, inside the deep n-well's frame
      - mid over vbat
      - 83.9
@@ -180,7 +198,7 @@ Extraction is capacitance only. Magic's tech file carries the well
 capacitance as an area term of 120 aF/um2 (n-well and deep n-well to the
 substrate, p-well to the deep n-well), with no perimeter term and no bias
 dependence, so the junction cards need no capacitance of their own. The
-extracted core carries about 91 fF from mid to vss (51 fF of it M1's
+extracted core carries about 92 fF from mid to vss (53 fF of it M1's
 n-well), 22 fF from mid to vbat and 21 fF from vbat to vss.
 
 Note that Magic also counts met4 over met3 inside each MIM (84 aF/um2),
