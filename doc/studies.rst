@@ -386,78 +386,72 @@ They run, for each crossing and bench point, ::
 and write the tables, the exact commands and each missed row's figure to
 crossings.rst in their folder.
 
-Results of the present design, each cell giving the extracted figure first
-and the schematic one second (``make crossings``, 36 runs, 54 min of
-core time, and ``make crossings SCHEMATIC=1``, 36 runs, 7 min). The
-bias column of a pce run is the bias current with RF on.
+Results of the present design (M1 450/0.48 um, L1 30.5 nH, extracted core,
+``make crossings STUDY_JOBS=2``, 36 runs, 73 min of core time). The bias
+column of a pce run is the bias current with RF on. The schematic view was
+not rerun on this core.
 
 .. csv-table::
-   :header: "Crossing", "Bench", "PCE (%)", "Cell current (uA)", "S11 (dB)", "Stress (V)", "Drain (nA)", "Bias (nA)", "Missed (extracted / schematic)"
+   :header: "Crossing", "Bench", "PCE (%)", "Cell current (uA)", "S11 (dB)", "Stress (V)", "Drain (nA)", "Bias (nA)", "Missed"
 
-   "ss at 70 C", "pce 0 dBm, 1.2 V", "56.31 / 53.22", "469.23 / 443.51", "-12.35 / -10.86", "2.033 / 1.994", "", "81.4 / 82.2", ""
-   "ss at 70 C", "pce 5 dBm, 1.5 V", "48.71 / 52.72", "1026.80 / 1111.30", "-6.63 / -8.71", "2.621 / 2.500", "", "101.8 / 102.8", "stress_5dbm / stress_5dbm"
-   "ss at 70 C", "pce -8 dBm, 1.2 V", "13.81 / -0.06", "18.24 / -0.08", "-3.69 / -0.75", "1.755 / 1.472", "", "81.4 / 82.2", "none / charge_m8dbm"
-   "ss at 70 C", "idle, 1.5 V", "", "", "", "", "109.7 / 110.8", "101.9 / 102.8", ""
-   "ff at 0 C", "pce 0 dBm, 1.2 V", "58.06 / 53.91", "483.83 / 449.29", "-12.93 / -10.13", "1.972 / 1.924", "", "105.5 / 106.5", ""
-   "ff at 0 C", "pce 5 dBm, 1.5 V", "49.41 / 53.68", "1041.60 / 1131.70", "-6.69 / -8.57", "2.559 / 2.450", "", "131.8 / 133.2", "stress_5dbm / stress_5dbm"
-   "ff at 0 C", "pce -8 dBm, 1.2 V", "13.55 / -0.08", "17.90 / -0.11", "-3.58 / -0.61", "1.728 / 1.423", "", "105.5 / 106.5", "none / charge_m8dbm"
-   "ff at 0 C", "idle, 1.5 V", "", "", "", "", "135.2 / 136.4", "131.9 / 133.2", ""
-   "ff at 1.2 V", "pce 0 dBm, 1.2 V", "55.53 / 55.50", "462.77 / 462.52", "-10.77 / -11.95", "1.961 / 1.933", "", "101.7 / 102.7", ""
-   "ff at 1.2 V", "pce 5 dBm, 1.2 V", "40.05 / 44.43", "1055.50 / 1170.90", "-5.37 / -7.09", "2.227 / 2.128", "", "101.6 / 102.7", "stress_5dbm / stress_5dbm"
-   "ff at 1.2 V", "pce -8 dBm, 1.2 V", "17.12 / -0.14", "22.62 / -0.18", "-4.34 / -0.68", "1.702 / 1.420", "", "101.7 / 102.7", "none / charge_m8dbm"
-   "ff at 1.2 V", "idle, 1.2 V", "", "", "", "", "257.2 / 254.5", "101.7 / 102.7", ""
-   "sf at 27 C", "pce 0 dBm, 1.2 V", "55.82 / 51.84", "465.17 / 432.02", "-13.34 / -10.42", "2.086 / 1.995", "", "91.9 / 92.8", ""
-   "sf at 27 C", "pce 5 dBm, 1.5 V", "49.88 / 52.79", "1051.70 / 1112.90", "-7.06 / -8.79", "2.657 / 2.545", "", "114.8 / 116.0", "stress_5dbm / stress_5dbm"
-   "sf at 27 C", "pce -8 dBm, 1.2 V", "14.30 / -0.08", "18.89 / -0.10", "-3.67 / -0.73", "1.777 / 1.458", "", "91.9 / 92.8", "none / charge_m8dbm"
-   "sf at 27 C", "idle, 1.5 V", "", "", "", "", "115.5 / 116.6", "114.9 / 115.9", ""
-   "fs at 27 C", "pce 0 dBm, 1.2 V", "55.50 / 54.22", "462.51 / 451.87", "-11.05 / -11.95", "1.985 / 1.989", "", "91.8 / 92.8", ""
-   "fs at 27 C", "pce 5 dBm, 1.5 V", "46.60 / 52.23", "982.49 / 1101.20", "-6.08 / -8.49", "2.558 / 2.455", "", "114.8 / 115.9", "stress_5dbm / stress_5dbm"
-   "fs at 27 C", "pce -8 dBm, 1.2 V", "8.96 / -0.07", "11.83 / -0.09", "-3.76 / -0.67", "1.756 / 1.425", "", "91.8 / 92.8", "none / charge_m8dbm"
-   "fs at 27 C", "idle, 1.5 V", "", "", "", "", "130.5 / 131.3", "114.9 / 115.9", ""
-   "tt, high passives", "pce 0 dBm, 1.2 V", "57.40 / 53.91", "478.32 / 449.29", "-12.27 / -10.57", "2.003 / 1.965", "", "80.7 / 81.5", ""
-   "tt, high passives", "pce 5 dBm, 1.5 V", "49.23 / 53.30", "1037.80 / 1123.70", "-6.48 / -8.47", "2.583 / 2.468", "", "100.8 / 101.8", "stress_5dbm / stress_5dbm"
-   "tt, high passives", "pce -8 dBm, 1.2 V", "14.72 / -0.06", "19.44 / -0.08", "-3.76 / -0.70", "1.749 / 1.458", "", "80.6 / 81.5", "none / charge_m8dbm"
-   "tt, high passives", "idle, 1.5 V", "", "", "", "", "104.1 / 105.0", "100.9 / 101.8", ""
-   "tt, low passives", "pce 0 dBm, 1.2 V", "57.23 / 52.58", "476.94 / 438.13", "-13.57 / -10.00", "2.008 / 1.950", "", "107.8 / 108.8", ""
-   "tt, low passives", "pce 5 dBm, 1.5 V", "49.48 / 53.09", "1043.20 / 1119.20", "-6.97 / -8.80", "2.595 / 2.486", "", "134.7 / 136.1", "stress_5dbm / stress_5dbm"
-   "tt, low passives", "pce -8 dBm, 1.2 V", "12.18 / -0.09", "16.09 / -0.11", "-3.42 / -0.65", "1.745 / 1.438", "", "107.8 / 108.8", "none / charge_m8dbm"
-   "tt, low passives", "idle, 1.5 V", "", "", "", "", "137.9 / 139.2", "134.7 / 136.0", ""
-   "ss at 0 C, low passives", "pce 0 dBm, 1.2 V", "55.25 / 48.98", "460.40 / 408.15", "-15.07 / -9.36", "2.090 / 2.002", "", "112.8 / 114.0", ""
-   "ss at 0 C, low passives", "pce 5 dBm, 1.5 V", "50.11 / 52.19", "1056.50 / 1100.30", "-7.50 / -9.02", "2.653 / 2.554", "", "141.0 / 142.4", "stress_5dbm / stress_5dbm"
-   "ss at 0 C, low passives", "pce -8 dBm, 1.2 V", "7.25 / -0.09", "9.57 / -0.12", "-2.96 / -0.70", "1.790 / 1.449", "", "112.8 / 114.0", "none / charge_m8dbm"
-   "ss at 0 C, low passives", "idle, 1.5 V", "", "", "", "", "141.1 / 142.5", "141.1 / 142.4", ""
-   "ff at 70 C, high passives", "pce 0 dBm, 1.2 V", "55.05 / 57.02", "458.72 / 475.20", "-9.65 / -12.42", "1.961 / 1.955", "", "76.1 / 76.9", ""
-   "ff at 70 C, high passives", "pce 5 dBm, 1.5 V", "45.13 / 52.75", "951.42 / 1112.10", "-5.58 / -8.16", "2.566 / 2.441", "", "95.1 / 96.1", "stress_5dbm / stress_5dbm"
-   "ff at 70 C, high passives", "pce -8 dBm, 1.2 V", "18.85 / -0.10", "24.90 / -0.13", "-4.61 / -0.75", "1.717 / 1.447", "", "76.1 / 76.9", "none / charge_m8dbm"
-   "ff at 70 C, high passives", "idle, 1.5 V", "", "", "", "", "286.4 / 282.9", "95.2 / 96.1", ""
+   "ss at 70 C", "pce 0 dBm, 1.2 V", "51.41", "428.43", "-8.97", "1.918", "", "67.0", ""
+   "ss at 70 C", "pce 5 dBm, 1.5 V", "45.45", "958.07", "-5.63", "2.412", "", "83.7", "stress_5dbm (missed)"
+   "ss at 70 C", "pce -8 dBm, 1.2 V", "6.19", "8.18", "-2.82", "1.618", "", "67.0", ""
+   "ss at 70 C", "idle, 1.5 V", "", "", "", "", "97.2", "83.8", ""
+   "ff at 0 C", "pce 0 dBm, 1.2 V", "55.11", "459.25", "-10.72", "1.864", "", "86.8", ""
+   "ff at 0 C", "pce 5 dBm, 1.5 V", "47.28", "996.75", "-6.03", "2.340", "", "108.4", "stress_5dbm (missed)"
+   "ff at 0 C", "pce -8 dBm, 1.2 V", "7.48", "9.88", "-2.94", "1.629", "", "86.7", ""
+   "ff at 0 C", "idle, 1.5 V", "", "", "", "", "113.3", "108.5", ""
+   "ff at 1.2 V", "pce 0 dBm, 1.2 V", "52.69", "439.08", "-8.82", "1.870", "", "83.6", ""
+   "ff at 1.2 V", "pce 5 dBm, 1.2 V", "38.40", "1011.89", "-4.81", "2.039", "", "83.6", "stress_5dbm (missed)"
+   "ff at 1.2 V", "pce -8 dBm, 1.2 V", "8.96", "11.84", "-3.23", "1.616", "", "83.7", ""
+   "ff at 1.2 V", "idle, 1.2 V", "", "", "", "", "253.8", "83.7", ""
+   "sf at 27 C", "pce 0 dBm, 1.2 V", "48.94", "407.86", "-9.09", "1.947", "", "75.7", ""
+   "sf at 27 C", "pce 5 dBm, 1.5 V", "46.88", "988.40", "-6.14", "2.449", "", "94.5", "stress_5dbm (missed)"
+   "sf at 27 C", "pce -8 dBm, 1.2 V", "5.32", "7.02", "-2.79", "1.634", "", "75.6", ""
+   "sf at 27 C", "idle, 1.5 V", "", "", "", "", "95.7", "94.5", ""
+   "fs at 27 C", "pce 0 dBm, 1.2 V", "52.56", "438.00", "-9.00", "1.924", "", "75.5", ""
+   "fs at 27 C", "pce 5 dBm, 1.5 V", "44.04", "928.41", "-5.30", "2.369", "", "94.4", "stress_5dbm (missed)"
+   "fs at 27 C", "pce -8 dBm, 1.2 V", "2.87", "3.79", "-2.83", "1.657", "", "75.5", ""
+   "fs at 27 C", "idle, 1.5 V", "", "", "", "", "118.3", "94.5", ""
+   "tt, high passives", "pce 0 dBm, 1.2 V", "53.34", "444.50", "-9.48", "1.894", "", "66.4", ""
+   "tt, high passives", "pce 5 dBm, 1.5 V", "46.30", "976.12", "-5.64", "2.382", "", "82.9", "stress_5dbm (missed)"
+   "tt, high passives", "pce -8 dBm, 1.2 V", "7.47", "9.86", "-2.95", "1.629", "", "66.3", ""
+   "tt, high passives", "idle, 1.5 V", "", "", "", "", "88.1", "83.0", ""
+   "tt, low passives", "pce 0 dBm, 1.2 V", "53.32", "444.35", "-10.44", "1.885", "", "88.7", ""
+   "tt, low passives", "pce 5 dBm, 1.5 V", "47.13", "993.51", "-6.18", "2.375", "", "110.8", "stress_5dbm (missed)"
+   "tt, low passives", "pce -8 dBm, 1.2 V", "6.02", "7.95", "-2.80", "1.620", "", "88.6", ""
+   "tt, low passives", "idle, 1.5 V", "", "", "", "", "116.0", "110.9", ""
+   "ss at 0 C, low passives", "pce 0 dBm, 1.2 V", "49.77", "414.76", "-10.33", "1.943", "", "92.9", ""
+   "ss at 0 C, low passives", "pce 5 dBm, 1.5 V", "47.81", "1008.02", "-6.67", "2.440", "", "116.0", "stress_5dbm (missed)"
+   "ss at 0 C, low passives", "pce -8 dBm, 1.2 V", "2.45", "3.23", "-2.53", "1.638", "", "92.8", ""
+   "ss at 0 C, low passives", "idle, 1.5 V", "", "", "", "", "116.2", "116.1", ""
+   "ff at 70 C, high passives", "pce 0 dBm, 1.2 V", "51.59", "429.95", "-7.82", "1.883", "", "62.6", ""
+   "ff at 70 C, high passives", "pce 5 dBm, 1.5 V", "41.27", "870.13", "-4.69", "2.393", "", "78.2", "stress_5dbm (missed)"
+   "ff at 70 C, high passives", "pce -8 dBm, 1.2 V", "9.89", "13.06", "-3.29", "1.620", "", "62.6", ""
+   "ff at 70 C, high passives", "idle, 1.5 V", "", "", "", "", "339.5", "78.4", ""
 
-On the extracted core one row misses, at every crossing:
+One row misses, at every crossing:
 
-- stress_5dbm, from 2.23 V (ff at 1.2 V) to 2.66 V (sf at 27 C). The row is
-  out of reach in this doubler and pending, and the safe input power above
-  rates the consequence.
+- stress_5dbm, from 2.04 V (ff at 1.2 V) to 2.45 V (sf at 27 C). The row is
+  out of reach with a static drive and pending, and the safe input power
+  above rates the consequence.
 
-Every other row is met at every crossing on the extracted core, the -8 dBm
-points included. Each of those now prints its figure (drift 0.017% to
-0.14%), and the cell charges with 9.6 uA (ss at 0 C, low passives) to
-24.9 uA (ff at 70 C, high passives).
+Every other row is met at every crossing. At 0 dBm into a 1.2 V cell the
+worst pair reads 1.864 V (ff at 0 C) to 1.947 V (sf at 27 C), under the
+1.98 V rating at all nine crossings, and above the 1.93 V design target at
+sf at 27 C and at ss at 0 C with low passives. The cell charges at -8 dBm
+with 2.45 uA (ss at 0 C, low passives) to 13.1 uA (ff at 70 C, high
+passives), and fs at 27 C reads 3.79 uA, both under the 5 uA aim of the
+static drive (design_failures.rst, Margins of the static drive). S11 at
+0 dBm is -7.82 dB at ff at 70 C with high passives, inside the -6 dB row.
+The RF-off drain at a 1.5 V cell is highest at ff at 70 C with high
+passives, 340 nA.
 
-On the schematic two rows miss, at every crossing:
-
-- stress_5dbm, from 2.13 V (ff at 1.2 V) to 2.55 V (ss at 0 C, low
-  passives), for the same reason.
-- charge_m8dbm, from -0.077 uA (tt, high passives) to -0.180 uA (ff at
-  1.2 V). The cell discharges slightly at -8 dBm, because the 31 nH match is
-  tuned for the extracted core and S11 on the schematic is only -0.6 to
-  -0.8 dB there, so the rectifier barely conducts. This miss belongs to the
-  schematic view. The row is judged on the extracted core, where it is met.
-
-Several figures lie close to a limit without a row to miss. On the extracted
-core ``stress_v`` at 0 dBm and 1.2 V exceeds 1.98 V at six crossings, up to
-2.090 V at ss at 0 C with low passives (the stress row is specified at
-5 dBm, and the extracted safe input power at 1.2 V is -3.5 dBm at ss_cold).
-S11 at 5 dBm is -5.37 dB at ff at 1.2 V and -5.58 dB at ff at 70 C with
-high passives (the S11 rows are specified at 0 dBm).
+The first release's core (L1 31 nH, L2 29 nH, M1 360/0.35 um, taps 1.5 %
+apart) read 1.961 to 2.090 V at 0 dBm into 1.2 V (over 1.98 V at six
+crossings) and 9.6 to 24.9 uA at -8 dBm at the same crossings (``make
+crossings``, 36 runs, 54 min of core time).
 
 Long reference runs
 -------------------
