@@ -80,10 +80,12 @@ while the 1.5 V cell drains 5.27 uA through the backwards path above.
 The figures above belong to the first release. The revised drive (Stress at
 the operating point, below) has a lower gate gain and a longer M1, so the
 backwards path opens less, but its wider tap separation raises the RF-off
-stack leakage. At ff_hot, 1.5 V it drains 0.65 uA at -20 dBm, 1.32 uA at
--15 dBm and 4.23 uA at -10 dBm, against 430 nA with RF off, and at 1.2 V up
-to 1.21 uA at -12.5 dBm (``make sweep`` of the revised design, extracted
-core, doc/weak_rf.csv).
+stack leakage. With M1 at 0.48 um and L1 at 30.5 nH (Margins of the static
+drive, below), at ff_hot, 1.5 V it drains 0.56 uA at -20 dBm, 1.16 uA at
+-15 dBm and 3.94 uA at -10 dBm, against 366 nA with RF off, and at 1.2 V up
+to 1.11 uA at -12.5 dBm (``make sweep``, extracted core, doc/weak_rf.csv).
+With M1 at 0.45 um and L1 at 29.5 nH the same sweep read 0.65, 1.32 and
+4.23 uA at 1.5 V against 430 nA.
 
 Fix: none in a static drive. The tap separation sets the RF-off stack
 leakage, and a smaller one cuts both drains but raises the stress at 0 dBm,
