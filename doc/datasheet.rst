@@ -409,77 +409,77 @@ table from doc/sweep.csv.
      - 2.5
      - 5 dBm
    * - 1.2 V, tt
-     - -0.10
-     - -0.11
-     - -0.14
-     - -0.21
-     - 0.01
-     - 31.3
-     - 131
-     - 278
-     - 478
-     - 752
-     - 1124
-   * - 1.2 V, ss_cold
      - -0.08
      - -0.09
-     - -0.09
      - -0.10
-     - -0.04
-     - 24.5
-     - 120
-     - 263
-     - 465
-     - 746
-     - 1129
-   * - 1.2 V, ff_hot
-     - -0.45
-     - -0.64
-     - -1.03
-     - -1.35
-     - -0.31
-     - 36.3
-     - 135
-     - 276
-     - 463
-     - 717
-     - 1056
-   * - 1.5 V, tt
-     - -0.13
      - -0.14
-     - -0.18
-     - -0.29
-     - -0.68
-     - 5.09
-     - 89.1
-     - 228
-     - 419
-     - 683
-     - 1041
-   * - 1.5 V, ss_cold
-     - -0.11
-     - -0.11
+     - -0.02
+     - 19.2
+     - 111
+     - 251
+     - 445
+     - 714
+     - 1074
+   * - 1.2 V, ss_cold
+     - -0.07
+     - -0.07
+     - -0.07
+     - -0.07
+     - -0.08
+     - 11.6
+     - 93.2
+     - 225
+     - 418
+     - 694
+     - 1074
+   * - 1.2 V, ff_hot
+     - -0.38
+     - -0.50
+     - -0.74
+     - -1.11
+     - -0.39
+     - 22.3
+     - 115
+     - 255
+     - 439
+     - 685
+     - 1012
+   * - 1.5 V, tt
      - -0.11
      - -0.12
-     - -0.18
-     - 2.82
-     - 80.1
-     - 217
-     - 412
-     - 684
-     - 1054
+     - -0.14
+     - -0.21
+     - -0.44
+     - 1.78
+     - 72.2
+     - 205
+     - 390
+     - 646
+     - 986
+   * - 1.5 V, ss_cold
+     - -0.09
+     - -0.09
+     - -0.09
+     - -0.09
+     - -0.12
+     - 0.63
+     - 58.2
+     - 183
+     - 370
+     - 637
+     - 999
    * - 1.5 V, ff_hot
      - -0.56
-     - -0.82
-     - -1.44
-     - -3.06
-     - -5.26
-     - 6.40
-     - 91.0
-     - 220
-     - 398
-     - 641
-     - 965
+     - -0.75
+     - -1.16
+     - -2.16
+     - -3.94
+     - 1.79
+     - 74.3
+     - 202
+     - 373
+     - 603
+     - 908
 
 .. end net current table
 
@@ -512,39 +512,39 @@ writes this table from doc/idle.csv and doc/weak_rf.csv.
      - At
      - Sensitivity
    * - tt, 1.2 V
-     - 94 nA
-     - 92 nA
-     - 207 nA
+     - 79 nA
+     - 76 nA
+     - 144 nA
      - -12.5 dBm
-     - -10 dBm
+     - -9 dBm
    * - tt, 1.5 V
-     - 118 nA
-     - 115 nA
-     - 680 nA
-     - -10 dBm
+     - 100 nA
+     - 94 nA
+     - 510 nA
+     - -9 dBm
      - -8 dBm
    * - ss_cold, 1.2 V
-     - 85 nA
-     - 85 nA
-     - 97 nA
-     - -12.5 dBm
+     - 70 nA
+     - 70 nA
+     - 81 nA
+     - -10 dBm
      - -9 dBm
    * - ss_cold, 1.5 V
-     - 106 nA
-     - 106 nA
-     - 209 nA
+     - 87 nA
+     - 87 nA
+     - 145 nA
      - -9 dBm
-     - -8 dBm
+     - -7.5 dBm
    * - ff_hot, 1.2 V
-     - 257 nA
-     - 102 nA
-     - 1352 nA
+     - 254 nA
+     - 84 nA
+     - 1106 nA
      - -12.5 dBm
      - -9 dBm
    * - ff_hot, 1.5 V
-     - 318 nA
-     - 127 nA
-     - 5265 nA
+     - 366 nA
+     - 105 nA
+     - 3937 nA
      - -10 dBm
      - -7.5 dBm
 
