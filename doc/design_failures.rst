@@ -717,3 +717,24 @@ stress at ss_cold, 0 dBm now lies 16 mV above the 1.93 V design target and
 34 mV inside the 1.98 V limit. A static drive cannot buy the last 0.6 uA
 without one of these figures. A gate gain that falls with input power
 would, which is the work of the limiter and the drive compression routes.
+
+Model match at the longer M1
+----------------------------
+
+With M1 at 0.48 um and L1 at 30.5 nH (Margins of the static drive) the
+model's error against the transistors grew from 2.68 to 4.95 points on the
+model_agreement row (ss_cold, -2.5 dBm, 1.2 V, ``make sweep``), against its
+5-point limit. The model reads S11 5.4 dB better than the transistors there,
+so it misses about 7 points of reflection and reads the PCE high. The error
+is largest where the match matters most, from -5 to 0 dBm, and the model
+reads high at every corner and cell above -7.5 dBm.
+
+Cause, not yet confirmed by a run: the network block (network_ac) is
+linearized at the RF-off operating point, where M1 and M2 are off, and the
+device blocks are DC current surfaces. Neither carries the gate-channel
+charge of a conducting device, so the model sees less capacitance at gate_p,
+gate_n and mid than the transistors do under drive, and places its best
+match at a higher L1. The longer M1 has more gate area and raises that
+missing charge. Fix: none yet. The row is met with 0.05 points to spare, and
+a charge surface for each device in the harmonic balance is the model's next
+change.

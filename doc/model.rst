@@ -193,91 +193,49 @@ Agreement
 
 ``make sweep`` ran the model and the pce transient at every corner, both
 cells and eleven input powers from -20 to 5 dBm (doc/sweep.csv,
-doc/model_sweep.csv, extracted core). The model minus the transistors from
--10 dBm up, in points:
+doc/model_sweep.csv, extracted core with M1 450/0.48 um and L1 30.5 nH).
+The model minus the transistors from -10 dBm up, in points:
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "Cell, corner", "-10", "-7.5", "-5", "-2.5", "0", "2.5", "5 dBm"
 
-   * - Cell, corner
-     - -10
-     - -7.5
-     - -5
-     - -2.5
-     - 0
-     - 2.5
-     - 5 dBm
-   * - 1.2 V, tt
-     - -0.13
-     - -0.12
-     - -0.98
-     - -0.90
-     - -0.41
-     - 0.03
-     - 0.87
-   * - 1.2 V, ss_cold
-     - -0.06
-     - 1.28
-     - 0.61
-     - 0.20
-     - -0.29
-     - -0.69
-     - -0.12
-   * - 1.2 V, ff_hot
-     - 0.10
-     - -3.31
-     - -2.08
-     - 0.44
-     - 1.88
-     - 1.82
-     - 1.93
-   * - 1.5 V, tt
-     - 0.10
-     - 0.02
-     - -0.80
-     - -0.27
-     - 0.37
-     - 0.58
-     - 1.60
-   * - 1.5 V, ss_cold
-     - 0.04
-     - 0.61
-     - 0.97
-     - 0.79
-     - 0.13
-     - -0.51
-     - 0.22
-   * - 1.5 V, ff_hot
-     - -0.02
-     - -1.36
-     - -1.60
-     - 2.19
-     - 3.73
-     - 3.61
-     - 2.92
+   "1.2 V, tt", "-0.08", "3.15", "3.24", "2.90", "2.47", "1.77", "1.95"
+   "1.2 V, ss_cold", "0.01", "2.39", "4.88", "4.95", "3.41", "1.71", "1.08"
+   "1.2 V, ff_hot", "0.22", "1.28", "1.75", "2.35", "3.68", "4.04", "4.11"
+   "1.5 V, tt", "0.04", "0.61", "3.32", "3.92", "3.78", "2.99", "3.04"
+   "1.5 V, ss_cold", "0.01", "0.10", "4.52", "5.87", "4.32", "2.37", "1.58"
+   "1.5 V, ff_hot", "0.75", "0.63", "1.77", "4.35", "6.35", "6.47", "6.28"
 
 Below -10 dBm, where the cell discharges, the model reads the transistors'
-PCE within 0.17 points at every corner and cell (model minus transistors,
+PCE within 0.30 points at every corner and cell (model minus transistors,
 in points, ``make sweep``):
 
 .. csv-table::
    :header: "Cell, corner", "-20", "-17.5", "-15", "-12.5 dBm"
 
-   "1.2 V, tt", "0.03", "0.04", "0.06", "0.07"
-   "1.2 V, ss_cold", "0.00", "0.00", "0.01", "0.02"
-   "1.2 V, ff_hot", "0.07", "0.06", "0.06", "-0.17"
-   "1.5 V, tt", "0.04", "0.06", "0.07", "0.03"
-   "1.5 V, ss_cold", "0.00", "0.00", "0.01", "0.02"
-   "1.5 V, ff_hot", "0.13", "0.12", "0.10", "0.08"
+   "1.2 V, tt", "0.01", "0.01", "0.02", "0.03"
+   "1.2 V, ss_cold", "0.00", "0.00", "0.00", "0.00"
+   "1.2 V, ff_hot", "0.05", "0.03", "0.04", "0.30"
+   "1.5 V, tt", "0.02", "0.02", "0.02", "0.02"
+   "1.5 V, ss_cold", "0.00", "0.00", "0.00", "0.01"
+   "1.5 V, ff_hot", "0.07", "0.06", "0.03", "0.04"
 
 So the model's device surfaces carry the stack leakage that the gates
-multiply under weak RF (doc/design_failures.rst, Drain under weak RF), and
-the model_curve step of ``make sweep`` now starts at -20 dBm.
+multiply under weak RF (doc/design_failures.rst, Drain under weak RF).
 
 The row model_agreement (5 points, tt and ss_cold at 1.2 V) holds with its
-largest error 1.28 points, at ss_cold and -7.5 dBm, where PCE climbs about
-10 points per dB. The model bench of the CI signoff run read the same
-errors at its 14 points, from 0.03 to 1.28 points. ff_hot has no agreement row, and there the model misses by
-up to 3.7 points. The model's gate capacitance is that of the RF-off
-operating point, and its device currents are DC surfaces with no charge
-dynamics. Neither was checked as the cause.
+largest error 4.95 points, at ss_cold and -2.5 dBm, so it is met with only
+0.05 points to spare. ``signoff sim signoff/harvester.toml model --corner
+ss_cold --at pin_dbm=-2.5 --at vdd=1.2`` runs that point alone. Above
+-7.5 dBm the model reads high at every corner and cell, by up to 6.5 points
+at ff_hot, 1.5 V, and the error follows its match: at ss_cold, -2.5 dBm,
+1.2 V the model reads S11 at -15.2 dB and the transistors at -9.8 dB, so the
+model puts 3.0 points in reflection where the transistors lose about 10.
+The first release's core read errors of 1.28 points at most on the same
+rows, and the revised core at M1 L 0.45 um and L1 29.5 nH 2.68 points. The
+longer M1 and the higher L1 move the transistors' best match to a lower L1
+than the model's. The model's gate and mid capacitances are those of the
+RF-off operating point, and its device currents are DC surfaces with no
+charge, so the gate-channel capacitance that M1 adds while it conducts is
+missing. That cause is a reading of these figures and was not checked by a
+run. See doc/design_failures.rst, Model match at the longer M1.
