@@ -819,14 +819,17 @@ Limiter set point
 
 A limiter that cuts the input in phase needs a set point: the rf amplitude
 at which the worst terminal pair of M1 and M2 (``stress_v``, over the whole
-run from RF turn-on) reads 1.93 V. This study measures it with a fixed
-linear shunt at rf that enters no product netlist. study/limiter/shunt.sp is
-bench/pins.sp with the shunt added from rf to vss at the top of the deck: a
-p+ poly resistor (res_generic_po, 4 um wide, 48.2 ohm per square typical)
-behind a 100 x 100 um MIM DC block (cap_mim_m3_1, about 20 pF, 9 ohm at
-915 MHz). The poly type suits tens to hundreds of ohms, where res_high_po's
-head resistance alone would be several hundred ohms. The shunt value
-``rshunt`` is the drawn value, so the resistor moves with the poly corner.
+run from RF turn-on) reads 1.93 V. With a 1.5 V cell the limiter is useful
+only if the cell still charges below that stress, so this study also finds
+the charge threshold, the shunt at which the net cell charge (``icell_ua``)
+crosses zero. Both are measured with a fixed linear shunt at rf that enters
+no product netlist. study/limiter/shunt.sp is bench/pins.sp with the shunt
+added from rf to vss at the top of the deck: a p+ poly resistor
+(res_generic_po, 4 um wide, 48.2 ohm per square typical) behind a
+100 x 100 um MIM DC block (cap_mim_m3_1, about 20 pF, 9 ohm at 915 MHz). The
+poly type suits tens to hundreds of ohms, where res_high_po's head
+resistance alone would be several hundred ohms. The shunt value ``rshunt``
+is the drawn value, so the resistor moves with the poly corner.
 study/limiter/harvester.toml includes study/harvester.toml and adds the
 bench as ``shunt``, so the core is simulated extracted as in every other
 study.
@@ -835,7 +838,21 @@ study/limiter/setpoint.py runs each point and corner at 100, 200, 400 and
 800 ohm, extends the sweep by factors of 2 until a pair of values brackets
 1.93 V, interpolates between them in log(ohm), and confirms with a run at
 the chosen value. A confirmation more than 10 mV from 1.93 V is refined
-from the nearest pair, twice at most. Command::
+from the nearest pair, twice at most.
+
+The charge threshold is then searched from the same runs. The sweep is
+extended by factors of 2, within 10 to 10,000 ohm, until a pair of
+neighbouring values brackets zero net charge, and each further run is
+placed inside the lowest such pair by interpolation in log(ohm). Below the
+threshold the charge is flat at the cell's own drain (0.1 to 4 uA) and
+above it the charge rises steeply, so a plain interpolation lands next to
+the draining end. The run is therefore kept within the middle fifth of the
+pair's log span. The search stops when the two runs of the pair differ by
+10 mV of stress at most, or after five runs. The table gives the run at
+the pair's charging end, and the threshold lies between it and the
+draining end. A pair that is still more than 10 mV apart is marked with
+its spacing. A point whose charge is positive down to 10 ohm, or negative
+up to 10,000 ohm, says so in the table. Command::
 
    make limiter-setpoint
 
@@ -843,14 +860,144 @@ which runs, for each value, ::
 
    signoff sim study/limiter/harvester.toml shunt --corner CORNER --at pin_dbm=P --at vdd=CELL --at rshunt=OHMS --samples 0 -j 1 --out build/limiter/POINT/rOHMS
 
-and writes the tables below to build/limiter/setpoint.rst.
+and writes the tables below to build/limiter/setpoint.rst. The study
+exits non-zero when a point finds no set point or a run leaves no log.
 
-Results
-~~~~~~~
+Revised core
+~~~~~~~~~~~~
 
-Present design (L1 31 nH, L2 29 nH, M1 360/0.35 um, M2 60/0.25 um, taps 1.5%
-apart near vbias/2), extracted core, ``make limiter-setpoint``, 33 runs,
-39 minutes of core time and 21 minutes of wall time. Every point found its
+The revised core at M1 L 0.48 um (L1 30.5 nH, L2 23 nH, M1 450/0.48 um,
+M2 90/0.25 um, CBP 28 um, CBN 18 um, taps 8.9% apart about vbias/2),
+extracted core, ``make limiter-setpoint STUDY_JOBS=2``, 64 runs (10 or 11
+per point), 111 minutes of core time and 60 minutes of wall time. Every
+point found its set point, and every confirmation read within 6 mV of
+1.93 V. The expected rf amplitude is the set point that the limiter's
+architecture assumes.
+
+.. csv-table::
+   :header: "Point", "Shunt (ohm)", "Stress (V)", "S11 (dB)", "Net charge (uA)", "PCE (%)", "rf amplitude (V)", "Expected rf (V)", "Set point"
+
+   "ss_cold, 5 dBm, 1.5 V", "161.8", "1.931", "-4.84", "2.1", "0.1", "0.859", "0.8", "met"
+   "ff_hot, 5 dBm, 1.5 V", "213.6", "1.934", "-4.95", "23.7", "1.1", "0.861", "0.8", "met"
+   "ss_cold, 0 dBm, 1.5 V", "388.4", "1.932", "-12.00", "2.6", "0.4", "0.862", "0.8", "met"
+   "ff_hot, 0 dBm, 1.5 V", "530.7", "1.936", "-12.09", "24.4", "3.7", "0.862", "0.8", "met"
+   "ss_cold, 5 dBm, 1.2 V", "288.3", "1.932", "-5.47", "384.2", "14.6", "0.932", "0.9", "met"
+   "ff_hot, 5 dBm, 1.2 V", "608.4", "1.936", "-5.22", "668.5", "25.4", "0.947", "0.9", "met"
+
+Charge threshold beside the set point. The window is 1.98 V less the stress
+at the threshold run. The Threshold column reads "met" where the last pair
+lies within 10 mV of stress, and gives the pair's spacing otherwise.
+
+.. csv-table::
+   :header: "Point", "Shunt at 1.93 V (ohm)", "Net charge there (uA)", "Shunt at zero charge (ohm)", "Stress there (V)", "S11 there (dB)", "Net charge there (uA)", "Window to 1.98 V (V)", "Threshold"
+
+   "ss_cold, 5 dBm, 1.5 V", "161.8", "2.1", "145.8", "1.843", "-4.38", "0.1", "0.137", "pair 14 mV apart"
+   "ff_hot, 5 dBm, 1.5 V", "213.6", "23.7", "189.5", "1.834", "-4.52", "0.5", "0.146", "pair 34 mV apart"
+   "ss_cold, 0 dBm, 1.5 V", "388.4", "2.6", "328.9", "1.827", "-10.05", "0.0", "0.153", "pair 10 mV apart"
+   "ff_hot, 0 dBm, 1.5 V", "530.7", "24.4", "435.9", "1.827", "-10.62", "0.1", "0.153", "met"
+   "ss_cold, 5 dBm, 1.2 V", "288.3", "384.2", "115.2", "1.510", "-3.48", "0.0", "0.470", "met"
+   "ff_hot, 5 dBm, 1.2 V", "608.4", "668.5", "143.4", "1.470", "-3.45", "0.1", "0.510", "pair 14 mV apart"
+
+Every run of the sweep:
+
+.. csv-table::
+   :header: "Point", "Shunt (ohm)", "Stress (V)", "S11 (dB)", "Net charge (uA)", "PCE (%)", "rf amplitude (V)"
+
+   "ss_cold, 5 dBm, 1.5 V", "100.0", "1.540", "-3.04", "-0.11", "-0.01", "0.589"
+   "ss_cold, 5 dBm, 1.5 V", "121.2", "1.687", "-3.66", "-0.15", "-0.01", "0.689"
+   "ss_cold, 5 dBm, 1.5 V", "136.0", "1.783", "-4.09", "-0.15", "-0.01", "0.754"
+   "ss_cold, 5 dBm, 1.5 V", "141.8", "1.819", "-4.26", "-0.05", "-0.00", "0.779"
+   "ss_cold, 5 dBm, 1.5 V", "143.4", "1.828", "-4.31", "-0.00", "-0.00", "0.785"
+   "ss_cold, 5 dBm, 1.5 V", "145.8", "1.843", "-4.38", "0.07", "0.00", "0.796"
+   "ss_cold, 5 dBm, 1.5 V", "161.8", "1.931", "-4.84", "2.09", "0.10", "0.859"
+   "ss_cold, 5 dBm, 1.5 V", "167.2", "1.957", "-4.99", "4.62", "0.22", "0.877"
+   "ss_cold, 5 dBm, 1.5 V", "200.0", "2.066", "-5.62", "62.38", "2.96", "0.950"
+   "ss_cold, 5 dBm, 1.5 V", "400.0", "2.263", "-6.52", "451.11", "21.40", "1.066"
+   "ss_cold, 5 dBm, 1.5 V", "800.0", "2.351", "-6.54", "718.71", "34.09", "1.123"
+   "ff_hot, 5 dBm, 1.5 V", "100.0", "1.381", "-2.46", "-2.23", "-0.11", "0.488"
+   "ff_hot, 5 dBm, 1.5 V", "132.0", "1.536", "-3.21", "-3.77", "-0.18", "0.616"
+   "ff_hot, 5 dBm, 1.5 V", "155.9", "1.655", "-3.77", "-3.62", "-0.17", "0.702"
+   "ff_hot, 5 dBm, 1.5 V", "172.2", "1.744", "-4.14", "-2.79", "-0.13", "0.756"
+   "ff_hot, 5 dBm, 1.5 V", "182.8", "1.799", "-4.38", "-1.46", "-0.07", "0.788"
+   "ff_hot, 5 dBm, 1.5 V", "189.5", "1.834", "-4.52", "0.50", "0.02", "0.807"
+   "ff_hot, 5 dBm, 1.5 V", "200.0", "1.883", "-4.73", "6.83", "0.32", "0.834"
+   "ff_hot, 5 dBm, 1.5 V", "213.6", "1.934", "-4.95", "23.74", "1.13", "0.861"
+   "ff_hot, 5 dBm, 1.5 V", "225.6", "1.970", "-5.11", "45.82", "2.17", "0.880"
+   "ff_hot, 5 dBm, 1.5 V", "400.0", "2.156", "-5.99", "364.00", "17.27", "0.994"
+   "ff_hot, 5 dBm, 1.5 V", "800.0", "2.252", "-6.02", "634.12", "30.08", "1.070"
+   "ss_cold, 0 dBm, 1.5 V", "100.0", "1.164", "-3.04", "-0.09", "-0.01", "0.331"
+   "ss_cold, 0 dBm, 1.5 V", "200.0", "1.508", "-5.99", "-0.11", "-0.02", "0.568"
+   "ss_cold, 0 dBm, 1.5 V", "260.8", "1.673", "-7.86", "-0.14", "-0.02", "0.681"
+   "ss_cold, 0 dBm, 1.5 V", "305.8", "1.779", "-9.29", "-0.15", "-0.02", "0.753"
+   "ss_cold, 0 dBm, 1.5 V", "323.9", "1.817", "-9.89", "-0.05", "-0.01", "0.780"
+   "ss_cold, 0 dBm, 1.5 V", "328.9", "1.827", "-10.05", "0.01", "0.00", "0.787"
+   "ss_cold, 0 dBm, 1.5 V", "336.5", "1.843", "-10.31", "0.08", "0.01", "0.798"
+   "ss_cold, 0 dBm, 1.5 V", "388.4", "1.932", "-12.00", "2.62", "0.39", "0.862"
+   "ss_cold, 0 dBm, 1.5 V", "400.0", "1.949", "-12.33", "4.33", "0.65", "0.874"
+   "ss_cold, 0 dBm, 1.5 V", "800.0", "2.122", "-13.85", "141.87", "21.28", "0.990"
+   "ff_hot, 0 dBm, 1.5 V", "100.0", "1.177", "-2.46", "-0.76", "-0.11", "0.275"
+   "ff_hot, 0 dBm, 1.5 V", "200.0", "1.374", "-4.82", "-2.16", "-0.32", "0.483"
+   "ff_hot, 0 dBm, 1.5 V", "400.0", "1.767", "-9.79", "-2.41", "-0.36", "0.768"
+   "ff_hot, 0 dBm, 1.5 V", "428.1", "1.815", "-10.45", "-0.69", "-0.10", "0.795"
+   "ff_hot, 0 dBm, 1.5 V", "432.8", "1.822", "-10.55", "-0.23", "-0.03", "0.799"
+   "ff_hot, 0 dBm, 1.5 V", "435.9", "1.827", "-10.62", "0.10", "0.01", "0.802"
+   "ff_hot, 0 dBm, 1.5 V", "447.9", "1.846", "-10.87", "1.56", "0.23", "0.812"
+   "ff_hot, 0 dBm, 1.5 V", "530.7", "1.936", "-12.09", "24.38", "3.66", "0.862"
+   "ff_hot, 0 dBm, 1.5 V", "548.8", "1.949", "-12.26", "31.38", "4.71", "0.870"
+   "ff_hot, 0 dBm, 1.5 V", "606.6", "1.982", "-12.62", "54.69", "8.20", "0.888"
+   "ff_hot, 0 dBm, 1.5 V", "800.0", "2.038", "-12.94", "121.85", "18.28", "0.924"
+   "ss_cold, 5 dBm, 1.2 V", "100.0", "1.404", "-3.03", "-0.08", "-0.00", "0.588"
+   "ss_cold, 5 dBm, 1.2 V", "111.7", "1.486", "-3.38", "-0.04", "-0.00", "0.644"
+   "ss_cold, 5 dBm, 1.2 V", "113.8", "1.500", "-3.44", "-0.03", "-0.00", "0.653"
+   "ss_cold, 5 dBm, 1.2 V", "115.2", "1.510", "-3.48", "0.01", "0.00", "0.660"
+   "ss_cold, 5 dBm, 1.2 V", "119.4", "1.537", "-3.60", "0.05", "0.00", "0.679"
+   "ss_cold, 5 dBm, 1.2 V", "132.0", "1.615", "-3.97", "1.04", "0.04", "0.734"
+   "ss_cold, 5 dBm, 1.2 V", "200.0", "1.835", "-5.08", "159.66", "6.06", "0.876"
+   "ss_cold, 5 dBm, 1.2 V", "288.3", "1.932", "-5.47", "384.20", "14.58", "0.932"
+   "ss_cold, 5 dBm, 1.2 V", "303.5", "1.943", "-5.50", "413.75", "15.70", "0.938"
+   "ss_cold, 5 dBm, 1.2 V", "400.0", "1.993", "-5.61", "558.15", "21.18", "0.968"
+   "ss_cold, 5 dBm, 1.2 V", "800.0", "2.069", "-5.63", "809.58", "30.72", "1.018"
+   "ff_hot, 5 dBm, 1.2 V", "100.0", "1.225", "-2.45", "-1.11", "-0.04", "0.487"
+   "ff_hot, 5 dBm, 1.2 V", "132.0", "1.403", "-3.19", "-0.52", "-0.02", "0.611"
+   "ff_hot, 5 dBm, 1.2 V", "141.1", "1.456", "-3.40", "-0.10", "-0.00", "0.643"
+   "ff_hot, 5 dBm, 1.2 V", "143.4", "1.470", "-3.45", "0.08", "0.00", "0.651"
+   "ff_hot, 5 dBm, 1.2 V", "146.8", "1.491", "-3.53", "0.44", "0.02", "0.663"
+   "ff_hot, 5 dBm, 1.2 V", "155.9", "1.543", "-3.73", "2.32", "0.09", "0.692"
+   "ff_hot, 5 dBm, 1.2 V", "200.0", "1.713", "-4.41", "78.01", "2.96", "0.783"
+   "ff_hot, 5 dBm, 1.2 V", "400.0", "1.887", "-5.14", "492.96", "18.71", "0.902"
+   "ff_hot, 5 dBm, 1.2 V", "608.4", "1.936", "-5.22", "668.47", "25.37", "0.947"
+   "ff_hot, 5 dBm, 1.2 V", "800.0", "1.958", "-5.20", "751.49", "28.52", "0.969"
+
+Verdict for the revised core. A 1.5 V cell now charges at the set point, by
+2.1 to 2.6 uA at ss_cold and 23.7 to 24.4 uA at ff_hot, where the first
+release's core drained. Its charge threshold lies at 1.827 to 1.843 V of
+worst pair, 0.09 to 0.11 V below the set point, at an rf amplitude of
+0.787 to 0.807 V. An rf limiter alone therefore leaves a window at a 1.5 V
+cell between the charge threshold and 1.98 V at every point. The window is
+0.137 to 0.153 V of worst pair, narrowest at ss_cold, 5 dBm (1.843 to
+1.98 V). At ff_hot, 5 dBm the last pair is 34 mV apart (182.8 ohm drains
+at 1.799 V, 189.5 ohm charges at 1.834 V), so the window there is at least
+0.146 V. A limiter set to 1.93 V sits inside every window with about 50 mV
+to spare below 1.98 V. The set point moves to an rf amplitude of 0.86 V with
+a 1.5 V cell and 0.93 to 0.95 V with a 1.2 V cell, above the 0.8 and
+0.9 V that the architecture assumes.
+
+A 1.2 V cell charges from 1.47 to 1.51 V of worst pair (115 to 143 ohm)
+and takes 384 and 668 uA at the set point, with PCE of 15 and 25%. S11
+at the set point holds -6 dB at 0 dBm (-12.0 and -12.1 dB) but not at
+5 dBm (-4.8 to -5.5 dB), as on the first release's core. Stress here counts
+the RF turn-on, as the specification's row does, and the shunt is linear,
+so a limiter whose shunt conducts only near its set point can load the
+match differently.
+
+First release's core
+~~~~~~~~~~~~~~~~~~~~
+
+The first release's core (L1 31 nH, L2 29 nH, M1 360/0.35 um,
+M2 60/0.25 um, CBN and CBP 22 um, taps 1.5% apart near vbias/2), extracted
+core, ``make limiter-setpoint`` before the charge threshold was added, 33
+runs, 39 minutes of core time and 21 minutes of wall time. The charge
+threshold was not searched on this core. Every point found its
 set point, and every confirmation read within 6 mV of 1.93 V. The expected
 rf amplitude is the set point that the limiter's architecture assumes.
 
@@ -907,7 +1054,7 @@ The rf amplitude at the set point agrees with the architecture's: 0.76 to
 0.80 V with a 1.5 V cell against 0.8 V, and 0.86 to 0.88 V with a 1.2 V
 cell against 0.9 V.
 
-Verdict. A 1.5 V cell does not charge at the set point. At 0 and 5 dBm, at
+Verdict for the first release's core. A 1.5 V cell does not charge at the set point. At 0 and 5 dBm, at
 both corners, it discharges by 0.2 to 1.8 uA, because an rf amplitude of
 0.8 V leaves mid short of a 1.5 V cell by about the devices' drops. The
 charge resumes only above the set point: at ff_hot, 0 dBm, 461.6 ohm gives

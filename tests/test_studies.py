@@ -94,6 +94,65 @@ class SetPointTest(unittest.TestCase):
         self.assertIsNone(setpoint.next_probe({100.0: math.nan}))
 
 
+class ChargeThresholdTest(Folder):
+
+    # Net charge in uA, flat below the threshold and steep above it
+    CHARGE = {100.0: -0.2, 200.0: -0.1, 400.0: 0.3, 800.0: 250.0}
+
+    def test_known_crossing(self):
+        self.assertEqual(setpoint.bracket(self.CHARGE, 0.0), (200.0, 400.0))
+        # Zero lies a quarter of the way from -0.1 to 0.3 uA in log(ohms)
+        self.assertAlmostEqual(setpoint.interpolate(200.0, 400.0, self.CHARGE, 0.0), 200 * 2 ** 0.25)
+        self.assertAlmostEqual(setpoint.interpolate(400.0, 200.0, self.CHARGE, 0.0), 200 * 2 ** 0.25)
+
+    def test_least_share(self):
+        # 0.1 uA of a 250 uA step would land beside 400 ohm
+        samples = {400.0: -0.1, 800.0: 249.9}
+        self.assertAlmostEqual(setpoint.interpolate(400.0, 800.0, samples, 0.0, 0.25), 400 * 2 ** 0.25)
+        falling = {400.0: 249.9, 800.0: -0.1}
+        self.assertAlmostEqual(setpoint.interpolate(400.0, 800.0, falling, 0.0, 0.25), 400 * 2 ** 0.75)
+
+    def test_both_orders(self):
+        backwards = dict(reversed(list(self.CHARGE.items())))
+        self.assertEqual(setpoint.bracket(backwards, 0.0), (200.0, 400.0))
+        falling = {ohms: -charge for ohms, charge in self.CHARGE.items()}
+        self.assertEqual(setpoint.bracket(falling, 0.0), (200.0, 400.0))
+        self.assertAlmostEqual(setpoint.interpolate(200.0, 400.0, falling, 0.0), 200 * 2 ** 0.25)
+        self.assertEqual(setpoint.next_probe({100.0: -1.0, 200.0: -0.5}, 0.0, rising=False), 50.0)
+        self.assertEqual(setpoint.next_probe({100.0: 1.0, 200.0: 0.5}, 0.0, rising=False), 400.0)
+
+    def test_missing_figure_skipped(self):
+        samples = {100.0: -0.2, 200.0: math.nan, 400.0: 3.0}
+        self.assertEqual(setpoint.bracket(samples, 0.0), (100.0, 400.0))
+
+    def test_no_bracket(self):
+        self.assertIsNone(setpoint.bracket({100.0: -0.2, 200.0: -0.1}, 0.0))
+        self.assertIsNone(setpoint.bracket({100.0: 0.4, 200.0: math.nan}, 0.0))
+        self.assertEqual(setpoint.next_probe({12.5: 0.4, 25.0: 3.0}, 0.0), 10.0)
+        self.assertIsNone(setpoint.next_probe({10.0: 0.4, 25.0: 3.0}, 0.0))
+        self.assertEqual(setpoint.next_probe({6400.0: -0.2}, 0.0), 10000.0)
+        self.assertIsNone(setpoint.next_probe({10000.0: -0.2}, 0.0))
+        words = ("charges at {:.1f} ohm", "drains up to {:.1f} ohm", "no charge")
+        self.assertEqual(setpoint.unbracketed({10.0: 0.4, 25.0: 3.0}, 0.0, words), "charges at 10.0 ohm")
+        self.assertEqual(setpoint.unbracketed({100.0: -0.3, 10000.0: -0.2}, 0.0, words), "drains up to 10000.0 ohm")
+        self.assertEqual(setpoint.unbracketed({100.0: math.nan}, 0.0, words), "no charge")
+
+    def test_samples_from_runs(self):
+        runs = {100.0: {"icell_ua": -0.2, "stress_v": 1.8}, 200.0: {"icell_ua": 5.0, "stress_v": 2.0}}
+        self.assertEqual(setpoint.samples_of(runs, "icell_ua"), {100.0: -0.2, 200.0: 5.0})
+        with self.assertRaisesRegex(setpoint.SetPointError, "200.0 ohm: stress_v is missing"):
+            setpoint.samples_of({**runs, 200.0: {"icell_ua": 5.0}}, "stress_v")
+        with self.assertRaisesRegex(setpoint.SetPointError, "icell_ua is '5.0.1', not a number"):
+            setpoint.samples_of({100.0: {"icell_ua": "5.0.1"}}, "icell_ua")
+
+    def test_garbled_and_missing_log(self):
+        log = self.write("run.log", "stress_v = 1.93\nicell_ua = -0.2x\n")
+        with self.assertRaisesRegex(setpoint.SetPointError, "'-0.2x' is no number"):
+            setpoint.log_figures(log, setpoint.SetPointError)
+        with self.assertRaisesRegex(setpoint.SetPointError, "is missing"):
+            setpoint.log_figures(self.folder / "none.log", setpoint.SetPointError)
+
+
 class EstimateTest(Folder):
 
     def test_multiplier(self):
