@@ -309,9 +309,10 @@ power for each cell voltage and corner instead.
 mid beyond the rails
 --------------------
 
-mid goes 0.37 V below vss and 0.43 V above vbat at tt, 0 dBm, 1.2 V, and up
-to 0.70 V below vss and 0.64 V above vbat at 5 dBm (``make pins``, twelve
-points at 0 and 5 dBm, extracted core). Beyond about 0.5 V that
+mid goes 0.43 V below vss and 0.31 V above vbat at tt, 0 dBm, 1.2 V, and up
+to 0.70 V below vss and 0.47 V above vbat at 5 dBm (``make pins``, twelve
+points at 0 and 5 dBm, extracted core, present design). The first release
+read 0.37 and 0.43 V at tt, 0 dBm and 0.70 and 0.64 V at 5 dBm. Beyond about 0.5 V that
 forward-biases M1's n-well over the substrate and M2's p-well over its deep
 n-well, which in silicon injects carriers into the substrate through the
 parasitic bipolars. The simulated junctions carry that current as a plain

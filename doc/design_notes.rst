@@ -57,9 +57,9 @@ Swing budget
 
 The swing budget lists, for every terminal pair of M1 and M2, the largest
 voltage over a whole 5 dBm run including RF turn-on. The runs are those of
-``make pins`` at ss_cold and ff_hot (extracted core, L1 of 31 nH). M1's
-source and body are both mid, and so are M2's, so six pairs cover both
-devices.
+``make pins`` at ss_cold and ff_hot (extracted core, present design with
+M1 450/0.48 um and L1 30.5 nH). M1's source and body are both mid, and so
+are M2's, so six pairs cover both devices.
 
 .. list-table::
    :header-rows: 1
@@ -70,48 +70,49 @@ devices.
      - ff_hot, 1.2 V
      - ff_hot, 1.5 V
    * - M1 gate to drain (gate_p, vss)
-     - 2.15
-     - 2.45
-     - 2.10
-     - 2.45
+     - 2.04
+     - 2.33
+     - 2.04
+     - 2.35
    * - M1 gate to source (gate_p, mid)
+     - 0.74
+     - 0.74
+     - 0.75
      - 0.78
-     - 0.82
-     - 0.80
-     - 0.86
    * - M1 drain to source (mid, vss)
-     - 1.74
-     - 2.00
-     - 1.84
-     - 2.07
+     - 1.60
+     - 1.88
+     - 1.67
+     - 1.92
    * - M2 gate to drain (gate_n, vbat)
-     - 2.30
-     - 2.64
-     - 2.23
-     - 2.58
+     - 2.15
+     - 2.44
+     - 2.02
+     - 2.33
    * - M2 gate to source (gate_n, mid)
+     - 0.96
+     - 0.99
+     - 0.96
      - 1.01
-     - 1.07
-     - 1.08
-     - 1.16
    * - M2 drain to source (mid, vbat)
      - 1.90
-     - 2.15
-     - 1.72
-     - 2.00
+     - 2.13
+     - 1.77
+     - 2.03
 
 The gate-source pairs are safe, because the gates follow mid in phase. The
 drain-source pairs are set by the doubler itself: mid swings from one
 conduction drop below vss to one drop above vbat, so each device sees vbat
-plus a drop. At 5 dBm the drops are 0.5 to 0.7 V, so a 1.5 V cell cannot stay
+plus a drop. At 5 dBm the drops are 0.4 to 0.7 V, so a 1.5 V cell cannot stay
 under 1.98 V unless both drops fall below 0.48 V. The gate-drain pairs are
 worse, because the gate swings beyond mid by the compensation. The largest
-pair is 2.64 V, M2's gate to drain at ss_cold and 1.5 V. On the first-cut
-schematic (L1 38 nH, estimated wire loads) it was 2.52 V, and the retuned
-match passes more swing. At 0 dBm and 1.2 V the largest pair is 2.01 V at tt
-and 2.08 V at ss_cold (``make match-sweep``, extracted). The levers tried
-and the analysis that puts the stress row out of reach with 1.8 V rectifier
-devices in this doubler are in design_failures.rst (Device stress at 5 dBm).
+pair is 2.44 V, M2's gate to drain at ss_cold and 1.5 V (2.64 V on the first
+release). At 0 dBm and 1.2 V the largest pair is 1.890 V at tt (M1 gate to
+drain), 1.946 V at ss_cold (M2 gate to drain) and 1.870 V at ff_hot (same
+runs), inside the 1.98 V of the row stress_0dbm. The levers tried and the
+analysis that puts the 5 dBm stress row out of reach with 1.8 V rectifier
+devices in this doubler are in design_failures.rst (Device stress at 5 dBm,
+Stress at the operating point).
 
 Match
 -----
@@ -122,28 +123,28 @@ and the core's own capacitance is the shunt element, so C1 is left at a
 L1 of 38 nH charged the cell with 32.8 uA at -8 dBm and read -9.6 dB at tt,
 0 dBm (pce bench, schematic). The drawn core carries more capacitance on mid
 and on the gates than those estimates, so the match was sized again on the
-extracted core with ``make match-sweep``, and L1 is now 31 nH
-(design_failures.rst, Match detuned by the extracted core). Note that the
+extracted core with ``make match-sweep``, and L1 was 31 nH on the first
+release (design_failures.rst, Match detuned by the extracted core). The
+revised drive took it to 29.5 nH and then 30.5 nH, the most charge at
+ss_cold, -8 dBm (design_failures.rst, Margins of the static drive). Note that the
 schematic alone, now without wire loads, is no longer matched by this L1 at
 -8 dBm: sign-off figures come from the extracted core.
 
 Gate capacitance and gate-path loss
 -----------------------------------
 
-M1 has about 1.2 pF of gate and M2 about 0.2 pF, each behind a 1 pF DC block.
-The L2 branch runs below its resonance with that load, so the gates follow
-mid in phase with a larger swing: 1.30 V of gate_p and 1.45 V of gate_n
-against 0.98 V of rf (half of peak to peak) at tt, 0 dBm, 1.2 V (``make
-pins``, extracted). On the first-cut schematic (L1 38 nH), L2's series loss
+M1 has about 1.8 pF of gate and M2 about 0.2 pF, behind DC blocks of 1.6
+and 0.68 pF (CBP and CBN). The L2 branch runs below its resonance with that
+load, so the gates follow mid in phase with a larger swing: 1.27 V of gate_p
+and 1.34 V of gate_n against 0.95 V of rf (half of peak to peak) at tt,
+0 dBm, 1.2 V (``make pins``, extracted, present design). On the first-cut
+schematic (L1 38 nH), L2's series loss
 dissipated 17 uW, 1.7 points of the available 1 mW, inside the 5-point
 gate-path budget, and L1's dissipated 60 uW, 6.0 points, at its 6-point
 budget (the mean of V squared over R across each coil's loss resistor over
 the last 100 cycles, in a copy of the signoff pce deck that is not kept).
-On the extracted core the behavioural model puts 5.7 points in L1 and
-5.2 points in the gate path at tt, 0 dBm, 1.2 V, 2.1 of them in L2 and the
-rest in the sectioned feed resistors and the gates (model curve of ``make
-sweep``, doc/model.rst). The transistor energy balance was not repeated on
-the extracted core.
+The energy balance of the extracted core (``make loss-split``,
+doc/studies.rst, Loss split) splits the same losses element by element.
 
 
 Gate time constant and cycle count
