@@ -664,38 +664,38 @@ which run ::
 for each 1 dB step, then the model_curve and idle benches with the same
 corners and cells.
 
-The sweep was run on the present design (L1 31 nH, L2 29 nH, M1 360/0.35 um,
-M2 60/0.25 um, taps 1.5% apart near vbias/2), with the machine shared by
-other jobs. It took 51 minutes of wall time. The 84 pce runs (66 on the grid
-and 18 in the steps at -9, -8 and -7 dBm) took 100 minutes of core time, 72 s
-each on average. Every run settled, so no table lists a failure. The rows
-from -10 to 5 dBm repeat those of the previous sweep of the same design
-exactly, as they should for a deterministic run. The datasheet
-(doc/datasheet.rst) tabulates the results, and doc/model.rst gives the
-model's error at every point.
+The sweep was run on the present design (M1 450/0.48 um, M2 90/0.25 um,
+taps 8.9% of vbias apart, L1 30.5 nH, L2 23 nH) with ``make sweep
+SWEEP_JOBS=4``, on a machine shared by other jobs. It took 54 minutes of
+wall time for 84 pce runs (66 on the grid and 18 in the steps at -9, -8 and
+-7 dBm), then the model curve and the RF-off bench. Every run settled, so no
+table lists a failure. The datasheet (doc/datasheet.rst) tabulates the
+results, and doc/model.rst gives the model's error at every point.
 
 Drain under weak RF
 ~~~~~~~~~~~~~~~~~~~
 
 doc/weak_rf.csv gives, for each corner and cell, the sensitivity and the
 worst (most negative) net cell current below it, as a drain, beside the
-RF-off drain of doc/idle.csv (``make sweep``, extracted core).
+RF-off drain of doc/idle.csv (``make sweep``, extracted core, present
+design).
 
 .. csv-table::
    :header: "Corner", "Cell (V)", "Sensitivity (dBm)", "Worst drain below it (nA)", "At (dBm)", "RF-off drain (nA)", "Ratio"
 
-   "tt", "1.2", "-10", "207", "-12.5", "94", "2.2"
-   "tt", "1.5", "-8", "680", "-10", "118", "5.8"
-   "ss_cold", "1.2", "-9", "97", "-12.5", "85", "1.1"
-   "ss_cold", "1.5", "-8", "209", "-9", "106", "2.0"
-   "ff_hot", "1.2", "-9", "1352", "-12.5", "257", "5.3"
-   "ff_hot", "1.5", "-7.5", "5265", "-10", "318", "16.5"
+   "tt", "1.2", "-9", "144", "-12.5", "79", "1.8"
+   "tt", "1.5", "-8", "510", "-9", "100", "5.1"
+   "ss_cold", "1.2", "-9", "81", "-10", "70", "1.2"
+   "ss_cold", "1.5", "-7.5", "145", "-9", "87", "1.7"
+   "ff_hot", "1.2", "-9", "1106", "-12.5", "254", "4.4"
+   "ff_hot", "1.5", "-7.5", "3937", "-10", "366", "10.8"
 
 At every corner and cell the cell discharges faster under weak RF than with
-RF off. The worst case is ff_hot with a 1.5 V cell, 5.27 uA at -10 dBm,
-17 times its RF-off drain. At ss_cold the drain grows least, because the
+RF off. The worst case is ff_hot with a 1.5 V cell, 3.94 uA at -10 dBm,
+11 times its RF-off drain. At ss_cold the drain grows least, because the
 stack leakage is small there and the bias current dominates. The mechanism
-is in doc/design_failures.rst (Drain under weak RF).
+is in doc/design_failures.rst (Drain under weak RF). The first release read
+5.27 uA at the same point, against 318 nA with RF off.
 
 Note that ``signoff sim`` exits non-zero on every step of this sweep,
 because the stress row is open and several points lie outside the rows that
