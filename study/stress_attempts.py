@@ -51,10 +51,10 @@ ATTEMPTS = [
     Attempt("unpatched", []),
     Attempt("less_gate_gain", ["less_gate_gain.patch"]),
     Attempt("wider_devices", WIDER),
-    Attempt("wider_devices_l1_22n_l2_15n", WIDER + ["wider_devices_l1_22n_l2_15n.patch"], group="wider_devices"),
-    Attempt("wider_devices_l1_22n_l2_18n", WIDER + ["wider_devices_l1_22n_l2_18n.patch"], group="wider_devices"),
-    Attempt("wider_devices_l1_26n_l2_15n", WIDER + ["wider_devices_l1_26n_l2_15n.patch"], group="wider_devices"),
-    Attempt("wider_devices_l1_26n_l2_18n", WIDER + ["wider_devices_l1_26n_l2_18n.patch"], group="wider_devices"),
+    Attempt("wider_devices_l1_21p6n_l2_11p9n", WIDER + ["wider_devices_l1_21p6n_l2_11p9n.patch"], group="wider_devices"),
+    Attempt("wider_devices_l1_21p6n_l2_14p3n", WIDER + ["wider_devices_l1_21p6n_l2_14p3n.patch"], group="wider_devices"),
+    Attempt("wider_devices_l1_25p6n_l2_11p9n", WIDER + ["wider_devices_l1_25p6n_l2_11p9n.patch"], group="wider_devices"),
+    Attempt("wider_devices_l1_25p6n_l2_14p3n", WIDER + ["wider_devices_l1_25p6n_l2_14p3n.patch"], group="wider_devices"),
     Attempt("gate_clamps", CLAMPS, bench="reference"),
     Attempt("gate_clamps_at_limit", CLAMPS + ["gate_clamps_at_limit.patch"], bench="reference", group="gate_clamps"),
 ]
@@ -80,9 +80,9 @@ def prepare(attempt, out):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
 
-    # Copy the tracked files
+    # Copy the tracked files still in the working tree
     for name in git("ls-files", "-z").split("\0"):
-        if name:
+        if name and (ROOT / name).exists():
             target = folder / name
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(ROOT / name, target)
