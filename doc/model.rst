@@ -129,48 +129,49 @@ same points. The shares are grouped so that both sides count the same
 parts: the transistors' reflection includes the harmonics that leave through
 the port, their M1 and M2 include the well junctions as the model's device
 surfaces do, and the DC power of the divider is taken out of their feeds
-and shown as bias. Shares in points of the available power, extracted core:
+and shown as bias. Shares in points of the available power, extracted core,
+present design (M1 450/0.48 um, L1 30.5 nH):
 
 .. csv-table::
    :header: "Share (points)", "Model", "Transistors", "Model less transistors"
 
    "**tt, 0 dBm, 1.2 V**", "", "", ""
-   "reflection and harmonics", "3.09", "5.35", "-2.26"
-   "L1", "5.67", "6.18", "-0.51"
-   "L2", "2.06", "2.59", "-0.54"
-   "rest of the gate path (feeds, gates, MIM, pads, parasitics)", "3.18", "3.00", "+0.18"
-   "M1 and M2, conduction and reverse", "29.05", "25.52", "+3.53"
-   "bias", "0.01", "0.01", "0.00"
-   "PCE", "56.94", "57.35", "-0.41"
-   "S11 (dB)", "-15.63", "-12.87", "-2.76"
+   "reflection, harmonics included", "3.80", "10.27", "-6.47"
+   "L1", "6.16", "7.10", "-0.94"
+   "L2", "2.10", "2.99", "-0.89"
+   "rest of the gate path (feeds, gates, MIM, pads, parasitics)", "2.94", "2.79", "+0.16"
+   "M1, M2 and the well junctions", "29.13", "23.48", "+5.66"
+   "bias divider, DC", "0.01", "0.01", "+0.00"
+   "PCE", "55.85", "53.37", "+2.48"
+   "S11 (dB)", "-14.39", "-9.93", "-4.46"
    "**ss_cold, -8 dBm, 1.2 V**", "", "", ""
-   "reflection and harmonics", "46.70", "47.53", "-0.83"
-   "L1", "18.41", "18.94", "-0.53"
-   "L2", "8.38", "8.59", "-0.21"
-   "rest of the gate path (feeds, gates, MIM, pads, parasitics)", "12.48", "12.54", "-0.06"
-   "M1 and M2, conduction and reverse", "3.02", "2.76", "+0.26"
-   "bias", "0.06", "0.06", "0.00"
-   "PCE", "10.94", "9.57", "+1.36"
-   "S11 (dB)", "-3.31", "-3.24", "-0.06"
+   "reflection, harmonics included", "53.46", "54.62", "-1.16"
+   "L1", "20.99", "21.26", "-0.26"
+   "L2", "8.59", "8.70", "-0.11"
+   "rest of the gate path (feeds, gates, MIM, pads, parasitics)", "11.15", "10.93", "+0.22"
+   "M1, M2 and the well junctions", "1.19", "1.10", "+0.10"
+   "bias divider, DC", "0.05", "0.05", "-0.00"
+   "PCE", "4.56", "3.34", "+1.22"
+   "S11 (dB)", "-2.72", "-2.63", "-0.09"
    "**ss_cold, 5 dBm, 1.5 V**", "", "", ""
-   "reflection and harmonics", "15.87", "20.18", "-4.31"
-   "L1", "4.26", "4.49", "-0.23"
-   "L2", "1.24", "1.73", "-0.48"
-   "rest of the gate path (feeds, gates, MIM, pads, parasitics)", "1.82", "1.76", "+0.05"
-   "M1 and M2, conduction and reverse", "26.58", "21.84", "+4.74"
-   "bias", "0.01", "0.01", "0.00"
-   "PCE", "50.22", "50.00", "+0.22"
-   "S11 (dB)", "-8.08", "-6.99", "-1.09"
+   "reflection, harmonics included", "17.69", "24.52", "-6.83"
+   "L1", "4.54", "4.93", "-0.39"
+   "L2", "1.29", "2.06", "-0.76"
+   "rest of the gate path (feeds, gates, MIM, pads, parasitics)", "1.65", "1.62", "+0.04"
+   "M1, M2 and the well junctions", "25.85", "19.48", "+6.36"
+   "bias divider, DC", "0.00", "0.00", "-0.00"
+   "PCE", "48.97", "47.39", "+1.58"
+   "S11 (dB)", "-7.59", "-6.13", "-1.45"
 
-At -8 dBm every share agrees within 0.9 points. At 0 and 5 dBm the model
-agrees on PCE within 0.5 points only because two errors offset each other:
-it puts 3.5 to 4.7 points more into the devices and 2.3 to 4.3 points less
-into reflection than the transistors, and reads S11 1.1 to 2.8 dB better.
-So the model's input resistance at rf sits closer to the match than the
+At -8 dBm every share agrees within 1.2 points. At 0 and 5 dBm the model
+puts 5.7 to 6.4 points more into the devices and 6.5 to 6.8 points less into
+reflection than the transistors, and reads S11 4.5 dB better at tt, 0 dBm,
+so its PCE reads 2.5 points high there. On the first release the same two
+errors were 3.5 to 4.7 and 2.3 to 4.3 points and nearly offset each other.
+The model's input resistance at rf sits closer to the match than the
 transistors' while the devices conduct hard. Its gate capacitance at the
-RF-off operating point and its device surfaces without charge dynamics are
-candidates, as for the ff_hot error below, but neither was checked as the
-cause.
+RF-off operating point and its device surfaces without charge are the
+candidates (Agreement below), but neither was checked as the cause.
 
 Device laws
 -----------

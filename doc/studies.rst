@@ -773,9 +773,114 @@ and writes the tables below to build/loss_split/loss_split.rst.
 Results
 ~~~~~~~
 
-Present design (L1 31 nH, L2 29 nH, M1 360/0.35 um, M2 60/0.25 um, taps 1.5%
-apart near vbias/2), extracted core, ``make loss-split``. Shares in points
-of the available power:
+Present design (M1 450/0.48 um, M2 90/0.25 um, taps 8.9% of vbias apart,
+L1 30.5 nH, L2 23 nH), extracted core, ``make loss-split STUDY_JOBS=1``.
+Shares in points of the available power:
+
+.. csv-table::
+   :header: "Share (points)", "tt, 0 dBm, 1.2 V", "ss_cold, -8 dBm, 1.2 V", "ss_cold, 5 dBm, 1.5 V"
+
+   "reflection", "10.27", "54.62", "24.52"
+   "L1", "7.10", "21.26", "4.93"
+   "L2", "2.99", "8.70", "2.06"
+   "M1", "13.85", "0.47", "12.41"
+   "M2", "9.62", "0.63", "7.07"
+   "gate-end feed sections", "2.76", "10.79", "1.59"
+   "other feeds and divider", "0.03", "0.13", "0.02"
+   "MIM capacitors", "0.02", "0.00", "0.01"
+   "pads", "-0.01", "0.04", "0.00"
+   "extracted parasitic capacitors", "-0.00", "0.02", "0.00"
+   "well junctions", "0.00", "0.00", "0.00"
+   "gate hold", "-0.00", "-0.00", "-0.00"
+   "cell", "53.37", "3.34", "47.39"
+   "available less losses", "53.37", "3.34", "47.39"
+   "pce bench, pce_pct", "53.38", "3.34", "47.39"
+   "closure error", "-0.0090", "+0.0004", "+0.0006"
+
+Every point closes within 0.01 points. The gate-end feed sections take
+10.79 points at ss_cold, -8 dBm, 1.2 V (17.1 uW of the 158.5 uW available),
+ten times M1 and M2 together (1.10 points). Before the margin steps (M1 L
+0.45 um, L1 29.5 nH, the same command run on a checkout of that design) they
+took 10.68 points, and on the first release 12.40 points, so the feed loss
+was not lowered: the feed is unchanged, and the lower figure of the revised
+drive comes from its smaller gate swing at -8 dBm. The one feed that would
+halve it is recorded in doc/design_failures.rst (Gate feed sections in
+res_xhigh_po). Reflection takes 54.6 points at that point, and L1 21.3.
+
+The model beside the transistors at tt, 0 dBm, 1.2 V:
+
+.. csv-table::
+   :header: "Share (points)", "model", "transistors", "model less transistors"
+
+   "reflection, harmonics included", "3.80", "10.27", "-6.47"
+   "L1", "6.16", "7.10", "-0.94"
+   "L2", "2.10", "2.99", "-0.89"
+   "rest of the gate path (feeds, gates, MIM, pads, parasitics)", "2.94", "2.79", "+0.16"
+   "M1, M2 and the well junctions", "29.13", "23.48", "+5.66"
+   "bias divider, DC", "0.01", "0.01", "+0.00"
+   "PCE", "55.85", "53.37", "+2.48"
+   "S11 (dB)", "-14.39", "-9.93", "-4.46"
+
+At ss_cold, -8 dBm, 1.2 V:
+
+.. csv-table::
+   :header: "Share (points)", "model", "transistors", "model less transistors"
+
+   "reflection, harmonics included", "53.46", "54.62", "-1.16"
+   "L1", "20.99", "21.26", "-0.26"
+   "L2", "8.59", "8.70", "-0.11"
+   "rest of the gate path (feeds, gates, MIM, pads, parasitics)", "11.15", "10.93", "+0.22"
+   "M1, M2 and the well junctions", "1.19", "1.10", "+0.10"
+   "bias divider, DC", "0.05", "0.05", "-0.00"
+   "PCE", "4.56", "3.34", "+1.22"
+   "S11 (dB)", "-2.72", "-2.63", "-0.09"
+
+At ss_cold, 5 dBm, 1.5 V:
+
+.. csv-table::
+   :header: "Share (points)", "model", "transistors", "model less transistors"
+
+   "reflection, harmonics included", "17.69", "24.52", "-6.83"
+   "L1", "4.54", "4.93", "-0.39"
+   "L2", "1.29", "2.06", "-0.76"
+   "rest of the gate path (feeds, gates, MIM, pads, parasitics)", "1.65", "1.62", "+0.04"
+   "M1, M2 and the well junctions", "25.85", "19.48", "+6.36"
+   "bias divider, DC", "0.00", "0.00", "-0.00"
+   "PCE", "48.97", "47.39", "+1.58"
+   "S11 (dB)", "-7.59", "-6.13", "-1.45"
+
+The model matches the transistors at -8 dBm within 1.2 points in every
+share. At 0 and 5 dBm it puts 6.5 to 6.8 points less in reflection and 5.7
+to 6.4 points more in the devices than the transistors do, so its PCE reads
+2.5 points high at tt, 0 dBm (doc/model.rst, Agreement).
+
+The revised drive before the margin steps (M1 L 0.45 um, L1 29.5 nH,
+``python3 study/loss_split.py --jobs 1`` on a checkout of commit 6a4e1ea),
+shares in points:
+
+.. csv-table::
+   :header: "Share (points)", "tt, 0 dBm, 1.2 V", "ss_cold, -8 dBm, 1.2 V", "ss_cold, 5 dBm, 1.5 V"
+
+   "reflection", "6.35", "56.50", "20.70"
+   "L1", "6.83", "20.31", "4.84"
+   "L2", "2.79", "8.16", "1.92"
+   "M1", "13.86", "0.40", "13.13"
+   "M2", "11.14", "0.64", "7.82"
+   "gate-end feed sections", "2.73", "10.68", "1.57"
+   "other feeds and divider", "0.03", "0.13", "0.02"
+   "MIM capacitors", "0.02", "0.01", "0.01"
+   "pads", "-0.02", "0.04", "0.00"
+   "extracted parasitic capacitors", "-0.01", "0.02", "0.00"
+   "well junctions", "0.00", "0.00", "0.00"
+   "gate hold", "-0.00", "-0.00", "-0.00"
+   "cell", "56.27", "3.11", "49.97"
+   "available less losses", "56.27", "3.11", "49.97"
+   "pce bench, pce_pct", "56.27", "3.11", "49.98"
+   "closure error", "-0.0020", "+0.0003", "-0.0001"
+
+The first release's core (L1 31 nH, L2 29 nH, M1 360/0.35 um, M2
+60/0.25 um, taps 1.5% apart near vbias/2), extracted core, ``make
+loss-split``. Shares in points of the available power:
 
 .. csv-table::
    :header: "Share (points)", "tt, 0 dBm, 1.2 V", "ss_cold, -8 dBm, 1.2 V", "ss_cold, 5 dBm, 1.5 V"
@@ -804,13 +909,13 @@ negative. The well junctions take under 0.005 points at every point, the
 5 dBm point included.
 
 The gate-end feed sections take 12.40 points at ss_cold, -8 dBm, 1.2 V
-(19.7 uW), 4.5 times M1 and M2 together (2.76 points). This is the feed loss
-of the present design against which a revised feed is to be measured. At
+(19.7 uW), 4.5 times M1 and M2 together (2.76 points), on the first
+release. At
 tt, 0 dBm they take 3.01 points and at ss_cold, 5 dBm, 1.5 V 1.76 points.
 The other 1,800 um of each feed and the divider take at most 0.11 points,
 because the first sections already hold the RF at the gate end.
 
-The three points took 11.6 minutes of wall time with two jobs. Per point the
+On the first release the three points took 11.6 minutes of wall time with two jobs. Per point the
 pce run took 65 to 114 s, the balance copy 129 to 212 s (the copy carries
 571 more sources and saves 1,321 vectors) and the model bench 69 to 108 s.
 
