@@ -162,46 +162,69 @@ commands to safe_power.rst in its folder.
 Extracted core
 ~~~~~~~~~~~~~~
 
-Present design, runs of ``make safe-power STOP_ABOVE=1 STUDY_JOBS=5``
-(42 pce runs, 67 min of core time, 19 min of wall time).
-Every sweep stopped at its first point above 1.98 V, so the points above it
-were not run. The pair is the terminal pair that sets ``stress_v``.
+Present design (M1 450/0.48 um, L1 30.5 nH), runs of ``make safe-power
+STOP_ABOVE=1 STUDY_JOBS=6`` (75 pce runs, 211 min of core time, 53 min of
+wall time on a machine shared with other jobs). Every sweep stopped at its
+first point above 1.98 V, so the points above it were not run. The pair is
+the terminal pair that sets ``stress_v``.
 
 .. csv-table::
    :header: "Corner", "Cell (V)", "Safe power (dBm)", "Stress there (V)", "Pair", "Next step (dBm)", "Stress there (V)", "Pair"
 
-   "tt", "1.2", "-1", "1.969", "M2 gate-vbat", "-0.5", "1.987", "M2 gate-vbat"
-   "tt", "1.5", "-8", "1.970", "M2 gate-vbat", "-7.5", "2.020", "M2 gate-vbat"
-   "ss_cold", "1.2", "-3.5", "1.968", "M2 gate-vbat", "-3", "1.983", "M2 gate-vbat"
-   "ss_cold", "1.5", "-8.5", "1.938", "M2 gate-vbat", "-8", "2.003", "M2 gate-vbat"
-   "ff_hot", "1.2", "0", "1.961", "M2 gate-vbat", "0.5", "1.983", "M2 gate-vbat"
-   "ff_hot", "1.5", "-7.5", "1.967", "M2 gate-vbat", "-7", "2.000", "M1 gate-vss"
+   "tt", "1.2", "3", "1.975", "M2 gate-vbat", "3.5", "1.999", "M2 gate-vbat"
+   "tt", "1.5", "-6", "1.972", "M1 gate-vss", "-5.5", "1.997", "M1 gate-vss"
+   "ss_cold", "1.2", "0.5", "1.963", "M2 gate-vbat", "1", "1.980", "M2 gate-vbat"
+   "ss_cold", "1.5", "-7", "1.937", "M2 gate-vbat", "-6.5", "1.980", "M2 gate-vbat"
+   "ff_hot", "1.2", "3.5", "1.971", "M1 gate-vss", "4", "1.991", "M1 gate-vss"
+   "ff_hot", "1.5", "-6", "1.959", "M1 gate-vss", "-5.5", "1.982", "M1 gate-vss"
 
 The sweep, ``stress_v`` in volts. ``not run`` marks the points above the
 first one over 1.98 V and the points below -4 dBm of sweeps that needed no
-extension. No sweep ran the points from -6.5 to -4.5 dBm, so those lines
-are left out.
+extension. No sweep ran the points from -5 to -4.5 dBm, so those lines are
+left out.
 
 .. csv-table::
    :header: "Input (dBm)", "tt 1.2 V", "tt 1.5 V", "ss_cold 1.2 V", "ss_cold 1.5 V", "ff_hot 1.2 V", "ff_hot 1.5 V"
 
-   "-10", "not run", "1.738", "not run", "1.749", "not run", "1.726"
-   "-9.5", "not run", "1.795", "not run", "1.809", "not run", "1.778"
-   "-9", "not run", "1.853", "not run", "1.873", "not run", "1.829"
-   "-8.5", "not run", "1.911", "not run", "1.938", "not run", "1.881"
-   "-8", "not run", "1.970", "not run", "2.003", "not run", "1.929"
-   "-7.5", "not run", "2.020", "not run", "not run", "not run", "1.967"
-   "-7", "not run", "not run", "not run", "not run", "not run", "2.000"
-   "-4", "1.879", "2.179", "1.954", "2.254", "1.823", "2.121"
-   "-3.5", "1.893", "not run", "1.968", "not run", "1.836", "not run"
-   "-3", "1.907", "not run", "1.983", "not run", "1.849", "not run"
-   "-2.5", "1.921", "not run", "not run", "not run", "1.864", "not run"
-   "-2", "1.936", "not run", "not run", "not run", "1.881", "not run"
-   "-1.5", "1.952", "not run", "not run", "not run", "1.900", "not run"
-   "-1", "1.969", "not run", "not run", "not run", "1.919", "not run"
-   "-0.5", "1.987", "not run", "not run", "not run", "1.940", "not run"
-   "0", "not run", "not run", "not run", "not run", "1.961", "not run"
-   "0.5", "not run", "not run", "not run", "not run", "1.983", "not run"
+   "-10", "not run", "1.581", "not run", "1.590", "not run", "1.569"
+   "-9.5", "not run", "1.634", "not run", "1.643", "not run", "1.621"
+   "-9", "not run", "1.687", "not run", "1.699", "not run", "1.678"
+   "-8.5", "not run", "1.743", "not run", "1.759", "not run", "1.736"
+   "-8", "not run", "1.798", "not run", "1.820", "not run", "1.794"
+   "-7.5", "not run", "1.852", "not run", "1.882", "not run", "1.850"
+   "-7", "not run", "1.902", "not run", "1.937", "not run", "1.895"
+   "-6.5", "not run", "1.942", "not run", "1.980", "not run", "1.930"
+   "-6", "not run", "1.972", "not run", "not run", "not run", "1.959"
+   "-5.5", "not run", "1.997", "not run", "not run", "not run", "1.982"
+   "-4", "1.787", "2.053", "1.819", "2.093", "1.768", "2.038"
+   "-3.5", "1.800", "not run", "1.834", "not run", "1.781", "not run"
+   "-3", "1.812", "not run", "1.849", "not run", "1.793", "not run"
+   "-2.5", "1.825", "not run", "1.865", "not run", "1.806", "not run"
+   "-2", "1.838", "not run", "1.880", "not run", "1.818", "not run"
+   "-1.5", "1.851", "not run", "1.896", "not run", "1.831", "not run"
+   "-1", "1.863", "not run", "1.912", "not run", "1.844", "not run"
+   "-0.5", "1.877", "not run", "1.929", "not run", "1.857", "not run"
+   "0", "1.890", "not run", "1.946", "not run", "1.870", "not run"
+   "0.5", "1.903", "not run", "1.963", "not run", "1.884", "not run"
+   "1", "1.916", "not run", "1.980", "not run", "1.897", "not run"
+   "1.5", "1.929", "not run", "not run", "not run", "1.911", "not run"
+   "2", "1.943", "not run", "not run", "not run", "1.925", "not run"
+   "2.5", "1.956", "not run", "not run", "not run", "1.940", "not run"
+   "3", "1.975", "not run", "not run", "not run", "1.955", "not run"
+   "3.5", "1.999", "not run", "not run", "not run", "1.971", "not run"
+   "4", "not run", "not run", "not run", "not run", "1.991", "not run"
+
+Every pair at a 1.2 V cell now stays at or below 1.98 V up to 0.5 dBm at
+every corner (up to 3 dBm at tt and 3.5 dBm at ff_hot), against -3.5 dBm on
+the first release. At a 1.5 V cell the rating rises from -8.5 to -7 dBm, so
+the 5 dBm row stays out of reach there by 12 dB. The figure at ss_cold,
+1 dBm, 1.2 V reads 1.980 V and counts as above the limit, because the
+printed value is rounded.
+
+The first release's core (L1 31 nH, L2 29 nH, M1 360/0.35 um, taps 1.5%
+apart) rated -1, -3.5 and 0 dBm at a 1.2 V cell and -8, -8.5 and -7.5 dBm at
+a 1.5 V cell (tt, ss_cold, ff_hot, ``make safe-power STOP_ABOVE=1``, 42 pce
+runs).
 
 Schematic
 ~~~~~~~~~

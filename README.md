@@ -27,47 +27,83 @@ to V).
 The rectifier core is drawn (layout/rectifier_core.tcl, doc/layout.rst),
 checked for DRC and LVS, extracted with capacitance and simulated in place of
 its schematic in every row. The match (L1, C1) and the coils stay schematic,
-because they are board parts and a trim site. The figures below are the ones
-that the last `signoff run signoff/harvester.toml` printed in
-build/signoff/harvester/spec/table.md, all extracted, with L1 of 31 nH. The
-user guide with the curves against input power is doc/datasheet.rst.
+because they are board parts and a trim site. The present design has M1
+450/0.48 um, M2 90/0.25 um, taps 8.9% of vbias apart, L1 30.5 nH and L2
+23 nH. Every figure below is from the extracted core, made by the commands
+named under the table, which run the same benches and netlists as
+`signoff run signoff/harvester.toml`. The user guide with the curves against
+input power is doc/datasheet.rst.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| PCE, 0 dBm, 1.2 V | 40% or more | 57.4% | 55.8% | 55.5% | met |
-| PCE, 0 dBm, 1.2 V, 8 mismatch samples | 40% or more | 57.3 to 57.4% | | | met |
-| PCE over the diode-tied rectifier | 10 points or more | 48.9 points | | | met |
-| Net charge, -8 dBm, 1.2 V | above 0 | 17.9 uA | 12.6 uA | 22.6 uA | met |
-| Net charge, 0 and 5 dBm, 1.2 and 1.5 V | above 0 | 419 uA or more | 412 uA or more | 398 uA or more | met |
-| S11, 0 dBm, 1.2 V | -8 dB or less at tt, -6 dB at every corner | -12.9 dB | -13.7 dB | -10.8 dB | met |
-| S11, 0 dBm, 1.5 V | -6 dB or less | -15.7 dB | -16.9 dB | -12.2 dB | met |
-| Largest voltage across a device, 5 dBm, 1.5 V | 1.98 V or less | 2.59 V | 2.64 V | 2.58 V | out of reach, pending |
-| Cell drain, RF off, 1.5 V | 500 nA or less at ff_hot | | | 318 nA | met |
-| Bias current, 1.5 V | 200 nA or less at tt | 115 nA | | | met |
-| Model PCE against the transistors, -10 to 5 dBm, 1.2 V, largest error | 5 points or less | 0.98 points | 1.28 points | | met |
-| PCE, 0 dBm, 1.2 V, drawn core alone (signoff/rectifier_core.toml) | 40% or more | 57.4% | 55.8% | 55.5% | met, DRC and LVS clean |
+| Figure | Limit | tt | ss_cold | ff_hot | Status | Run |
+|---|---|---|---|---|---|---|
+| PCE, 0 dBm, 1.2 V | 40% or more | 53.4% | 50.2% | 52.7% | met | sweep |
+| PCE, 0 dBm, 1.2 V, 8 mismatch samples | 40% or more | 53.36 to 53.39% | | | met | mismatch |
+| PCE over the diode-tied rectifier | 10 points or more | 38.4 points | | | met | diode |
+| Net charge, -8 dBm, 1.2 V | above 0 | 9.0 uA | 4.4 uA | 11.8 uA | met | sweep |
+| Net charge, 0 and 5 dBm, 1.2 and 1.5 V, least | above 0 | 390 uA | 370 uA | 373 uA | met | sweep |
+| S11, 0 dBm, 1.2 V | -8 dB or less at tt, -6 dB at every corner | -9.9 dB | -9.5 dB | -8.8 dB | met | sweep |
+| S11, 0 dBm, 1.5 V | -6 dB or less | -10.9 dB | -10.4 dB | -9.3 dB | met | sweep |
+| Largest voltage across a device, 0 dBm, 1.2 V | 1.98 V or less | 1.890 V | 1.946 V | 1.870 V | met | sweep |
+| Largest voltage across a device, 5 dBm, 1.5 V | 1.98 V or less | 2.378 V | 2.442 V | 2.353 V | out of reach, pending | sweep |
+| Cell drain, RF off, 1.5 V | 500 nA or less at ff_hot | | | 366 nA | met | idle |
+| Bias current, 1.5 V | 200 nA or less at tt | 94.5 nA | | | met | idle |
+| Model PCE against the transistors, -10 to 5 dBm, 1.2 V, largest error | 5 points or less | 3.24 points | 4.95 points | | met | sweep, model |
 
-The stretch figure (50% at tt) reads 57.4%. The device stress row is out of
-reach with 1.8 V rectifier devices in this doubler (doc/design_failures.rst,
-Device stress at 5 dBm), so the IP carries a rating instead. The model row
-compares the behavioural model (model/, doc/model.rst), whose device and
-network parameters come from block simulations at the same corner, with the
-pce transient at seven input powers. The open items, with their reasons, are
-in `signoff/pending`.
+Runs: sweep is `make sweep` (doc/sweep.csv); idle is its RF-off step
+(doc/idle.csv); model is `make sweep`'s model step (doc/model_sweep.csv)
+and, at its worst point, `signoff sim signoff/harvester.toml model --corner
+ss_cold --at pin_dbm=-2.5 --at vdd=1.2`, which read the same 4.95 points;
+mismatch is `signoff sim signoff/harvester.toml pce --corner tt --at
+pin_dbm=0 --at vdd=1.2 --samples 8`; diode is `signoff sim
+signoff/harvester.toml diode --corner tt --at pin_dbm=0 --at vdd=1.2`. The
+drawn core's own configuration (signoff/rectifier_core.toml, DRC, LVS and
+pce_0dbm_core) is judged in CI only.
+
+The stretch figure (50% at tt) reads 53.4%. The row stress_0dbm (1.98 V at
+0 dBm into 1.2 V) is met at every corner and at all nine crossings (1.864 to
+1.947 V, `make crossings`, doc/studies.rst). The stress row at 5 dBm is out
+of reach with a static drive in this doubler (doc/stress/, `make
+stress-attempts`), so the IP carries a rating instead. The model row is met
+with 0.05 points to spare (doc/model.rst, Agreement). The open items, with
+their reasons, are in `signoff/pending`.
+
+What the drive revision cost, against the first release (L1 31 nH, L2 29 nH,
+M1 360/0.35 um, M2 60/0.25 um, taps 1.5% apart, from its CI run and its `make sweep`):
+
+| Figure | First release | Present design |
+|---|---|---|
+| Stress, 0 dBm, 1.2 V, worst corner | 2.08 V (ss_cold) | 1.946 V (ss_cold) |
+| Stress, 5 dBm, 1.5 V, worst corner | 2.64 V | 2.442 V |
+| PCE, 0 dBm, 1.2 V, tt / ss_cold / ff_hot | 57.4 / 55.8 / 55.5% | 53.4 / 50.2 / 52.7% |
+| Charge, -8 dBm, 1.2 V, ss_cold | 12.6 uA | 4.4 uA |
+| RF-off drain, ff_hot, 1.5 V | 318 nA | 366 nA |
+| S11, 0 dBm, 1.2 V, worst corner | -10.8 dB | -8.8 dB |
+| Drain under weak RF, worst (ff_hot, 1.5 V) | 5.27 uA at -10 dBm | 3.94 uA at -10 dBm |
+
+The static drive buys the stress at its operating point with a wider tap
+separation, which raises the RF-off stack leakage, and pays for that leakage
+with a longer M1, which costs PCE and sensitivity. The charge at -8 dBm falls
+short of its 5 uA design aim at ss_cold, and the attempts are recorded in
+doc/design_failures.rst (Margins of the static drive). Below its sensitivity
+the IP drains the cell by up to 3.94 uA (RF off and weak RF in the
+datasheet), which only a drive that changes with the RF can cut.
 
 ## Safe input power
 
 Above these input powers some terminal pair of M1 or M2 exceeds 1.98 V
-(`make safe-power`, extracted core, 0.5 dB steps, doc/studies.rst):
+(`make safe-power STOP_ABOVE=1`, extracted core, present design, 0.5 dB
+steps, doc/studies.rst):
 
 | Cell | tt | ss_cold | ff_hot | Worst |
 |---|---|---|---|---|
-| 1.2 V | -1 dBm | -3.5 dBm | 0 dBm | -3.5 dBm |
-| 1.5 V | -8 dBm | -8.5 dBm | -7.5 dBm | -8.5 dBm |
+| 1.2 V | 3 dBm | 0.5 dBm | 3.5 dBm | 0.5 dBm |
+| 1.5 V | -6 dBm | -7 dBm | -6 dBm | -7 dBm |
 
-M2's gate to vbat sets every rating. Note that the main operating point,
-0 dBm into a 1.2 V cell, lies above the rating at tt and ss_cold: the
-largest pair there reads 2.01 V at tt and 2.08 V at ss_cold.
+The main operating point, 0 dBm into a 1.2 V cell, now lies inside the
+rating at every corner (1.946 V at ss_cold). M2's gate to vbat or M1's gate
+to vss sets every rating. At a 1.5 V cell the
+rating ends 12 dB below the 5 dBm top of the input range, which is the
+stress row that stays out of reach.
 
 ## Set-up
 
@@ -108,26 +144,25 @@ that everything that failed is on the pending list.
 
 | Pin | Of | Direction | Min (V) | Max (V) | Function |
 |---|---|---|---|---|---|
-| port | harvester | input | -0.80 | 0.81 | 50 ohm side of L1 |
+| port | harvester | input | -0.81 | 0.82 | 50 ohm side of L1 |
 | vbat | harvester, core | inout | 1.20 | 1.50 | cell positive terminal, rectifier output, deep n-well |
 | vbias | harvester, core | input | 1.20 | 1.50 | top of the gate divider, tied to vbat in use |
 | vss | harvester, core | ground | 0 | 0 | cell negative terminal, substrate, the reference for every level here |
-| rf | core, pad | input | -1.28 | 1.29 | RF after the match, coupled to mid by CR |
-| grf | core, pad | input | -2.01 | 2.15 | gate drive from L2, coupled to the gates by CBP and CBN |
-| gate_p | core | inout | -0.91 | 2.46 | M1 gate |
-| gate_n | core | inout | -1.14 | 2.75 | M2 gate |
-| mid | core | inout | -0.70 | 2.08 | rectifier middle node and both bodies |
+| rf | core, pad | input | -1.24 | 1.16 | RF after the match, coupled to mid by CR |
+| grf | core, pad | input | -1.94 | 2.06 | gate drive from L2, coupled to the gates by CBP and CBN |
+| gate_p | core | inout | -0.92 | 2.36 | M1 gate |
+| gate_n | core | inout | -0.95 | 2.59 | M2 gate |
+| mid | core | inout | -0.70 | 1.92 | rectifier middle node and both bodies |
 
 Min and Max are the extremes over whole pce runs, RF turn-on and the gate
 hold included, at 0 and 5 dBm, with a 1.2 and a 1.5 V cell, at tt, ss_cold
-and ff_hot (twelve runs of `make pins`, extracted core, L1 of 31 nH), rounded
-outward. `make pins` runs bench/pins.sp, the pce bench with each net's
-extremes printed, through study/harvester.toml. The cell sets vbat and vbias.
-Every other extreme is reached at 5 dBm, most of them at ss_cold or ff_hot
-with a 1.5 V cell. Inputs below 0 dBm were not run for this table. At those
-levels the gate pairs pass the 1.98 V rating of the 1.8 V devices, which is
-the stress row that stays unmet (doc/design_failures.rst, Device stress at
-5 dBm).
+and ff_hot (twelve runs of `make pins`, extracted core, present design),
+rounded outward. `make pins` runs bench/pins.sp, the pce bench with each
+net's extremes printed, through study/harvester.toml. The cell sets vbat and
+vbias. Every other extreme is reached at 5 dBm, at ss_cold or ff_hot. Inputs
+below 0 dBm were not run for this table. At 5 dBm the gate pairs pass the
+1.98 V rating of the 1.8 V devices, which is the stress row that stays unmet
+(doc/design_failures.rst, Device stress at 5 dBm).
 
 rf and grf swing below vss, so in the tag chip they need analog pads without
 a diode to vss. The top level loads each with 0.2 pF of estimated pad
@@ -154,7 +189,9 @@ that made them.
 | `make datasheet` | redraws the datasheet plots and writes its current and drain tables from the sweep tables | doc/datasheet.rst |
 | `make loss-split` | energy balance of every element at three points, with the model's split beside it | doc/studies.rst, doc/model.rst |
 | `make weak-rf-estimate` | gate swings at ff_hot under weak RF and the stack leakage estimate from them | doc/design_failures.rst |
-| `make limiter-setpoint` | a linear shunt at rf swept to the stress set point, study only | doc/studies.rst |
+| `make limiter-setpoint` | a linear shunt at rf swept to the stress set point and to the charge threshold, study only | doc/studies.rst |
 | `make compact-fit` | fits an EKV law to M1's block simulation of the sweep | doc/design_failures.rst |
 | `make stress-attempts` | the stress attempts, each on a patched copy of the project, extracted (`ATTEMPTS=NAME` for some) | doc/stress/ |
+| `make drive-steps` | the design steps of the gate drive revision, schematic core with the drawn core's wiring | doc/drive_steps.csv, doc/design_failures.rst |
+| `make drive-margins` | the margin steps of the revised drive, the same way | doc/drive_margins.csv, doc/design_failures.rst |
 | `make netlist` | netlists the schematics into build/ | |
