@@ -215,9 +215,15 @@ neighbouring source and drain strips out of mid.
 Results
 -------
 
-The figures below come from ``signoff run signoff/rectifier_core.toml`` and
-``signoff run signoff/harvester.toml`` (the CI run), with L1 of 31 nH. The
-PCE rows use the pce bench (``bench/pce.sp``) at 0 dBm into a 1.2 V cell.
+The layout of the present design (M1 450/0.48 um) reads 0 Magic DRC errors
+when ``make layout`` draws it, and signoff's extraction matched it to the
+schematic (``signoff extract signoff/harvester.toml rectifier_core``). Its
+extracted PCE at 0 dBm into a 1.2 V cell, with L1 of 30.5 nH, is 53.4 %
+(-9.9 dB) at tt, 50.2 % (-9.5 dB) at ss_cold and 52.7 % (-8.8 dB) at ff_hot
+(``make sweep``). The first release's core, with L1 of 31 nH, read the
+following in its CI run (``signoff run signoff/rectifier_core.toml`` and
+``signoff run signoff/harvester.toml``). The PCE rows use the pce bench
+(``bench/pce.sp``) at 0 dBm into a 1.2 V cell.
 
 .. list-table::
    :header-rows: 1

@@ -26,7 +26,7 @@ Two designs appear in this record.
      - rectifier_core
      - Studies run on it
    * - present
-     - 31 nH
+     - 30.5 nH (31 nH on the first release)
      - two low-pass sections of 10 kohm and 1 pF
      - drawn by ``make layout`` and simulated extracted (capacitance only), or
        its schematic with ``--schematic``, with the well junction cards of
@@ -229,9 +229,10 @@ runs).
 Schematic
 ~~~~~~~~~
 
-Present design, runs of ``make safe-power SCHEMATIC=1 STUDY_JOBS=3``
-(150 pce runs, 32 min of core time, 11 min of wall time). Every
-point of the grid and of the extensions was run.
+The first release's design, runs of ``make safe-power SCHEMATIC=1
+STUDY_JOBS=3`` (150 pce runs, 32 min of core time, 11 min of wall time).
+Every point of the grid and of the extensions was run. This sweep was not
+rerun on the present design.
 
 .. csv-table::
    :header: "Corner", "Cell (V)", "Safe power (dBm)", "Stress there (V)", "Pair", "Next step (dBm)", "Stress there (V)", "Pair"
@@ -285,31 +286,14 @@ Rating
 ~~~~~~
 
 The rating of the present design comes from the extracted core, as the
-worst of the three corners at each cell voltage. The schematic figures are
-given for comparison only.
+worst of the three corners at each cell voltage: 0.5 dBm at a 1.2 V cell
+and -7 dBm at a 1.5 V cell, both at ss_cold with M2's gate to vbat setting
+it (1.963 and 1.937 V). The schematic sweep was not rerun on the present
+design.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Safe input power, extracted
-     - Set at
-     - Schematic
-   * - 1.2 V
-     - -3.5 dBm
-     - ss_cold, M2 gate to vbat (1.968 V)
-     - -0.5 dBm (ss_cold)
-   * - 1.5 V
-     - -8.5 dBm
-     - ss_cold, M2 gate to vbat (1.938 V)
-     - -5 dBm (ss_cold and ff_hot)
-
-The schematic rates 3 to 3.5 dB higher than the extracted core, so a rating
-taken from the schematic would be optimistic. Every point of both sweeps
-printed its figure, so the gap of unsettled points that limited the
-superseded design's rating at a 1.5 V cell (-7.5 to -5.5 dBm) no longer
-occurs. On the extracted core M2's gate to vbat sets the rating at every
-corner and cell voltage.
+On the first release the extracted core rated -3.5 and -8.5 dBm and the
+schematic -0.5 and -5 dBm, so a rating taken from the schematic would have
+been 3 to 3.5 dB optimistic.
 
 Crossings
 ---------
@@ -559,11 +543,12 @@ The first three rows were run with ``make reference-typical``, ``make
 reference-slow-5dbm`` and ``make reference-slow-m8dbm`` on the superseded
 design (L1 38 nH, one-section hold sense, schematic of rectifier_core with
 the first well areas), before the core had a layout and so without
-``--schematic``. They have not been rerun on the present design. The
-last row is ``make reference-slow-m8dbm`` on the present design
-(14.3 min of wall time for both runs).
+``--schematic``. They have not been rerun since. The last row is ``make
+reference-slow-m8dbm`` on the first release's design (L1 31 nH), 14.3 min of
+wall time for both runs. None of the long reference runs was repeated on
+the present design (M1 450/0.48 um, L1 30.5 nH).
 
-On the present design the held bench at ss_cold, -8 dBm, 1.2 V prints its
+On the first release the held bench at ss_cold, -8 dBm, 1.2 V prints its
 figure, and it reads 0.012 points from the free run, well within
 0.5 points. The free gates settle as well: their offsets peak near 3 mV
 (gate_n) and 4.8 mV (gate_p) at 10,000 cycles and end within 0.2 mV of the
@@ -578,7 +563,7 @@ drift 0.040%, 1.1 min) with ::
 
   signoff sim study/harvester.toml pce --corner ss_cold --at pin_dbm=-8 --at vdd=1.2 --samples 0 -j 1 --out build/study_reference_m8dbm_held_extracted
 
-The last row is the reference at a point where the present design charges
+The last row is the reference at a point where the first release charges
 the cell, on the extracted core, with ``make
 reference-slow-m8dbm-extracted``, which runs ::
 
@@ -638,8 +623,10 @@ gate while it acted. The run with ``--keep-hold`` passed the drift test
 
 bench/measure.inc now senses each gate through two such sections, and the
 ``--sense`` option of study/release_step.py now changes the capacitor of
-the second one. On the present design the -8 dBm points of the extracted crossings drift by
-0.017% to 0.14%, well under the 0.5% allowed, and every one prints its figure.
+the second one. On the first release the -8 dBm points of the extracted
+crossings drifted by 0.017% to 0.14%, well under the 0.5% allowed, and every
+one printed its figure. On the present design every crossing printed its
+figures as well (``make crossings``).
 
 Not run
 -------
