@@ -306,10 +306,10 @@ The runs are:
 - mismatch: ``signoff sim signoff/harvester.toml pce --corner tt --at
   pin_dbm=0 --at vdd=1.2 --samples 8``.
 
-The drawn core's own configuration (signoff/rectifier_core.toml with DRC,
-LVS and its pce row) is judged in CI, and no separate run of it on the
-present core is recorded here. The first release's core read 57.4% at tt
-in its own configuration.
+The drawn core's own configuration (signoff/rectifier_core.toml) passed
+DRC, LVS and its pce row in the clean-clone CI run of commit d6239cc, with
+50.2 to 53.4% at 0 dBm into a 1.2 V cell over the three corners (extracted),
+the same figures as the sweep.
 
 The stretch figure, 50% at tt and 0 dBm, reads 53.4%. The stress row at
 0 dBm is the project's own (stress_0dbm in signoff/harvester.toml), and it is

@@ -24,8 +24,8 @@ device leaks least at ff_hot.
 W 90 um in 9 fingers lowers its
 drop and so rf's swing, which
 sets the stress of the gate
-pairs. mid 0.35 V over vbat
-against 0.41 V under vss at
+pairs. mid 0.31 V over vbat
+against 0.43 V under vss at
 0 dBm (tt, extracted core).} 300 -690 0 0 0.2 0.2 {}
 T {Gate DC blocks} 620 -900 0 0 0.3 0.3 {}
 T {CBP 1.6 pF, CBN 0.68 pF.

@@ -57,7 +57,8 @@ mismatch is `signoff sim signoff/harvester.toml pce --corner tt --at
 pin_dbm=0 --at vdd=1.2 --samples 8`; diode is `signoff sim
 signoff/harvester.toml diode --corner tt --at pin_dbm=0 --at vdd=1.2`. The
 drawn core's own configuration (signoff/rectifier_core.toml, DRC, LVS and
-pce_0dbm_core) is judged in CI only.
+pce_0dbm_core) passed in the clean-clone CI run of commit d6239cc, its PCE
+row reading 50.2 to 53.4% (extracted).
 
 The stretch figure (50% at tt) reads 53.4%. The row stress_0dbm (1.98 V at
 0 dBm into 1.2 V) is met at every corner and at all nine crossings (1.864 to
