@@ -47,6 +47,7 @@ unit: netlist
 	$(PYTHON) tests/test_energy_balance.py
 	$(PYTHON) tests/test_studies.py
 	$(PYTHON) tests/test_drive_steps.py
+	$(PYTHON) tests/test_routes.py
 	@rm -rf $(BUILD)/datasheet && mkdir -p $(BUILD)/datasheet
 	$(PYTHON) study/datasheet_plots.py --sweep doc/sweep.csv --model doc/model_sweep.csv --out $(BUILD)/datasheet
 
@@ -204,6 +205,38 @@ weak-rf-estimate: netlist layout
 
 limiter-setpoint: netlist layout
 	$(PYTHON) study/limiter/setpoint.py --jobs $(STUDY_JOBS) --out $(BUILD)/limiter
+
+# Routes to the 5 dBm row at a 1.5 V cell, parts on the pins of the extracted core (outside CI)
+ROUTE_JOBS ?= 4
+ROUTE_B = $(SIGNOFF) sim study/routes/b/harvester.toml
+.PHONY: routes routes-zero routes-a routes-b routes-c
+routes: routes-zero routes-a routes-b routes-c
+
+routes-zero: netlist layout
+	$(PYTHON) study/routes/zero/route.py --bench ideal --out $(BUILD)/routes/zero/p188 --jobs $(ROUTE_JOBS) --set vset=1.88 --set gain=0.1
+	$(PYTHON) study/routes/zero/route.py --bench ideal --out $(BUILD)/routes/zero/p195 --jobs $(ROUTE_JOBS) --set vset=1.95 --set gain=0.1
+	$(PYTHON) study/routes/zero/route.py --bench ideal --out $(BUILD)/routes/zero/gated --jobs $(ROUTE_JOBS) --set vset=1.90 --set gain=0.1 --set gate_dbm=2.5
+	$(PYTHON) study/routes/zero/route.py --bench device --out $(BUILD)/routes/zero/device_off --jobs $(ROUTE_JOBS) --set vset=1.92 --set offset=-0.3 --set gain=15
+	$(SIGNOFF) sim study/routes/zero/harvester.toml threshold --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(BUILD)/routes/zero/threshold
+
+routes-a: netlist layout
+	$(SIGNOFF) extract signoff/harvester.toml rectifier_core
+	$(PYTHON) study/routes/a/run.py ss_cold_5dbm_1p5v ss_cold_5dbm_1p5v_end_bias
+	$(SIGNOFF) sim study/routes/a/harvester.toml tau --corner ss_cold,tt --at vdd=1.5 --samples 0 -j 2 --out $(BUILD)/routes/a/tau
+	cd study/routes/a && ngspice -b cv.sp
+
+routes-b: netlist layout
+	$(ROUTE_B) base --corner ss_cold --at pin_dbm=-8 --at vdd=1.2 --samples 0 -j 1 --out $(BUILD)/routes/b/base_m8
+	$(ROUTE_B) base --corner ss_cold --at pin_dbm=5 --at vdd=1.5 --samples 0 -j 1 --out $(BUILD)/routes/b/base_p5
+	$(ROUTE_B) route --corner ss_cold --at pin_dbm=-8 --at vdd=1.2 --samples 0 -j 1 --out $(BUILD)/routes/b/strong_ss_cold_m8
+	$(ROUTE_B) route --corner ss_cold --at pin_dbm=-8 --at vdd=1.2 --at fingers_n=44 --at fingers_p=170 --at share_n=0.76 --at share_p=0.43 --samples 0 -j 1 --out $(BUILD)/routes/b/light_ss_cold_m8
+	$(ROUTE_B) route --corner ss_cold --at pin_dbm=-8 --at vdd=1.2 --at fingers_n=1 --at fingers_p=1 --at share_n=0.76 --at share_p=0.43 --samples 0 -j 1 --out $(BUILD)/routes/b/control_ss_cold_m8
+	cd study/routes/b && ngspice -b cv.sp
+
+routes-c: netlist
+	$(SIGNOFF) sim study/routes/c/harvester.toml pce -D core=thin --corner ss_cold --at pin_dbm=-8 --at vdd=1.2 --at m1_w=450 --at m1_l=0.48 --at m1_nf=45 --at m2_w=90 --at m2_l=0.25 --at m2_nf=9 --samples 0 -j 1 --out $(BUILD)/routes/c/thin_l30p5
+	$(PYTHON) study/routes/c/points.py -j 2 $$(grep -v '^#' study/routes/c/points.txt)
+	cd study/routes/c && ngspice -b devices.sp
 
 # Rerun the design steps of the gate drive revision on the schematic with the drawn core's wiring (outside CI)
 .PHONY: drive-steps

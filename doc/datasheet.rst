@@ -726,7 +726,9 @@ to each other, so M1's gate to vss is the largest pair at tt and ff_hot at
 0 dBm, and M2's gate to vbat at ss_cold and at 5 dBm except at ff_hot. At
 0 dBm into a 1.2 V cell every pair stays under 1.98 V, with the least margin
 at ss_cold (1.946 V). With a 1.5 V cell the gate-to-rail pairs pass 1.98 V
-already at 0 dBm.
+already at 0 dBm. No drive that changes with the RF meets every other row as
+well: the four routes read on this core (doc/studies.rst, Routes to the
+5 dBm row) each miss at their first deciding figure.
 
 Safe input power
 ----------------

@@ -331,6 +331,11 @@ notes). Cause: the bias current limit sets megohms, and M1's gate with its
 DC block is over 2 pF.
 Fix: the bench holds the gates at their operating points, as described in the
 design notes, and the long reference run checks the fixed count.
+On the present core an AC sweep of each gate's impedance with the RF off
+reads 11,700 cycles on gate_n and 17,200 on gate_p at ss_cold, and 8,870
+and 12,540 at tt, with a 1.5 V cell (``signoff sim
+study/routes/a/harvester.toml tau --corner ss_cold,tt --at vdd=1.5``,
+extracted core).
 
 Long reference run
 ------------------
@@ -739,3 +744,41 @@ match at a higher L1. The longer M1 has more gate area and raises that
 missing charge. Fix: none yet. The row is met with 0.05 points to spare, and
 a charge surface for each device in the harmonic balance is the model's next
 change.
+
+Routes to the 5 dBm row
+-----------------------
+
+Four routes that change the drive with the RF were read on the present core
+(doc/studies.rst, Routes to the 5 dBm row, ``make routes``). Each missed at
+its first deciding figure, so none was built.
+
+- Route 0, an rf limiter alone. With ideal control, a set point of 1.88 V
+  held 1.958 V over the run at ss_cold, 5 dBm into 1.5 V but acted at 0 dBm
+  into a 1.2 V cell, whose unlimited pair is 1.946 V at ss_cold, and took
+  PCE there below the 40% row. A set point of 1.95 V stayed idle there but
+  let the pair reach 2.003 to 2.013 V at 5 dBm into 1.5 V, and every 3 dB
+  step overshot the settled pair by 40 to 180 mV. Cause: the window for the
+  set point at a 1.2 V cell (1.946 to 1.98 V) is narrower than the loop's
+  overshoot, and the best on-chip threshold (the difference of two device
+  thresholds) spreads by about 170 mV at that level. A real shunt
+  (nfet_05v0_nvt, DC-blocked, bootstrapped gate) also lost the -8 dBm row
+  through its idle capacitance. Fix: none in this doubler. A power-gated
+  limiter with a lower set point is the untried remainder.
+- Route A, varactors in series with CBN and CBP. A free-gate run at ss_cold,
+  5 dBm into 1.5 V held 1.960 V over 26,000 cycles but ended discharging the
+  cell (-0.09 uA). Cause: each varactor bias step lands about 0.8 of itself
+  on its gate and then decays over the gate time constant, so the early
+  charge came from a gate offset that does not last, and the settled state
+  charges less than the limiter alone. Fix: none.
+- Route B, MOS capacitors from each gate to a DC-blocked node near mid. At
+  ss_cold, -8 dBm into 1.2 V the cell discharged by 0.13 uA with either
+  sizing. Cause: the capacitors never fall below 26 to 34% of their inverted
+  value, so they detune the match and L2 branch at rest, and their bias
+  lines alone cost 2.0 of the 4.4 uA. A hand bound also shows that M2 gate
+  to vbat stays at 2.133 V or more even with gate_n never below mid. Fix:
+  none.
+- Route C, thick-oxide rectifier devices. After 37 retune points on the
+  schematic the best charge at ss_cold, -8 dBm into 1.2 V was 0.009 uA, with
+  -0.46 and -2.69 uA at tt and ff_hot. Cause: the thick devices need 0.33 to
+  0.50 V more gate drive beyond each rail at -8 dBm, and the feed and L2
+  losses grow with the square of the swing that supplies it. Fix: none.

@@ -397,7 +397,8 @@ block cannot work as planned. The figures are hand estimates from the pin,
 stress and sweep tables of the extracted core. The RF-off drain, the load of
 a 100 kohm peak detector (about 1 point at 0 dBm and 3 points at -8 dBm),
 the area and the CI time were checked and found without fault. No limiter is
-built yet.
+built: the route study (doc/studies.rst, Routes to the 5 dBm row) found
+that an rf limiter alone misses the rows it must keep.
 
 .. list-table::
    :header-rows: 1
@@ -418,8 +419,9 @@ built yet.
      - Cut the input in phase, with a linear shunt at rf, so that the gates
        keep 1.56 times rf in phase with mid.
      - the limiter set-point study, ``make limiter-setpoint``
-       (doc/studies.rst); charge at 0 and 5 dBm into 1.5 V and stress_5dbm with the
-       limiter block (not built yet)
+       (doc/studies.rst); route 0 of ``make routes`` with an ideal in-phase
+       shunt at rf (charge at 0 and 5 dBm into 1.5 V holds at 1.88 V, the
+       route misses on its window and step); no limiter block is built
    * - L2
      - ss_cold, 0 dBm, 1.5 V. mid goes 0.41 V past vbat, inside the 0.48 V
        that 1.98 V allows, while M2 gate to vbat reads 2.40 V, so a mid
@@ -428,8 +430,9 @@ built yet.
      - serious
      - Sense at grf the two pairs that fail: gate_p's peak over vss, and
        vbat minus gate_n's trough.
-     - stress over the whole run with the limiter block (not built yet);
-       the gate hold stays valid because no gate DC moves
+     - route 0 of ``make routes`` senses the six pairs with an ideal
+       detector, so the sensing point of a real limiter was not read; no
+       limiter block is built
    * - L3
      - ss_cold, 5 dBm, 1.5 V. On the 100-cycle ramp the unlimited gate
        amplitude grows 19 mV a cycle past the limit, so a 10-cycle loop
@@ -438,8 +441,10 @@ built yet.
      - Peak detection with an attack of two cycles or less and a slow
        release. Stability is shown with a step in input power as well as
        with the ramp.
-     - stress_5dbm from RF turn-on and a power-step run, both with the
-       limiter block (not built yet)
+     - route 0 of ``make routes``: with an attack within a cycle and two
+       one-cycle smoothing sections, stress over the run exceeds the
+       settled pair by 15 to 20 mV on the ramp and by 40 to 180 mV on a
+       3 dB step, so the row misses; no limiter block is built
    * - L4
      - 0 dBm, 1.2 V, every corner. The window between a 1.93 V static
        target and 1.98 V is 50 mV, under 4% of the gate amplitude. A
@@ -450,9 +455,11 @@ built yet.
      - A reference whose error fits the window and whose current fits the
        drain headroom, or a lower static target. The limiter's idle load is
        sized into L2 and the match.
-     - pce_0dbm and stress_0dbm with the limiter in (the limiter block is
-       not built yet); the limiter set-point study (``make
-       limiter-setpoint``)
+     - route 0 of ``make routes``: a set point of 1.88 V acts at 0 dBm
+       into 1.2 V and takes PCE under 40% at ss_cold, 1.95 V misses at
+       5 dBm; the threshold bench of route 0 spreads 61 mV between two
+       device thresholds; the device shunt's idle load loses the -8 dBm
+       row; the limiter set-point study (``make limiter-setpoint``)
    * - L5
      - 5 dBm, both cells. A thick-oxide NMOS shunt on a node that swings
        from -2.0 to 2.15 V forward-biases its drain junction below -0.6 V
@@ -461,4 +468,84 @@ built yet.
      - DC-block both channel terminals and bias them near vbat through high
        resistors, or use isolated p-wells, with a junction card for every
        well.
-     - LVS and the pin table of the limiter block (not built yet)
+     - the device shunt of route 0 (channel terminals DC-blocked and held at
+       vbat, which read 0.65 to 2.48 V at ss_cold, 5 dBm into 1.5 V, so its
+       junctions stay reverse-biased); no limiter block is built, so no LVS
+       or pin table
+
+Fifth round
+-----------
+
+The routes to the 5 dBm row (ideal limiter, compression by the RF,
+asymmetric swing, thick-oxide devices) and the paragraph on the static
+revision were reviewed before the route study. Each item's test is a run of
+``make routes``, recorded in doc/studies.rst, Routes to the 5 dBm row, and
+doc/routes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Every route at ss_cold and ff_hot, -8 dBm into 1.2 V and 5 dBm into
+       1.5 V, judged on the schematic core. L1 is tuned on the extracted
+       core, so the schematic view is detuned, misses the -8 dBm row and
+       reads the safe input power 3 to 3.5 dB high.
+     - serious
+     - Routes 0, A and B were read as schematic parts on the pins of the
+       extracted core. Route C, whose devices are not drawn, was read on the
+       schematic with the extracted core's pin-to-pin capacitance added and
+       L1 retuned there. Its extracted confirmation was not run.
+     - ``make routes``, routes-zero, routes-a, routes-b (extracted core) and
+       routes-c (schematic with estimated wiring, doc/routes/route_c.rst)
+   * - S2
+     - 0 and 5 dBm into 1.5 V. The case against a limiter alone came from
+       the core before the revision, and the window at ss_cold was never
+       bracketed.
+     - serious
+     - The set-point study was rerun on the present core (window 0.137 to
+       0.153 V at a 1.5 V cell) and route 0 was read first. It misses on
+       the narrower window at a 1.2 V cell and on the 3 dB step.
+     - ``make limiter-setpoint``; routes-zero of ``make routes``
+   * - S3
+     - Route A at 5 dBm into 1.5 V on the ramp and a 3 dB step. A varactor
+       bias step lands on the gate and decays over the gate time constant,
+       and the bench's hold hides it.
+     - serious
+     - Route A was read with free gates. The bias steps landed 0.83 and
+       0.78 of themselves on gate_n and gate_p, and the cell stopped
+       charging as the gate means decayed. The run covered 26,000 cycles,
+       1.3 and 0.9 of the gate time constants (11,700 and 17,200 cycles on
+       the present core, 19,800 and 29,300 with the route's blocks), not
+       five, because five would take about five hours of one core. The step
+       was not run, since the route missed first.
+     - routes-a of ``make routes`` (doc/routes/route_a.rst)
+   * - S4
+     - Route B at 0 and 5 dBm into 1.5 V and at ss_cold, -8 dBm. The onset
+       lies beyond 1.98 V without a bias shift, whose line loads like a gate
+       feed, and the plan had the effect on the conducting peak backwards.
+     - serious
+     - Read at ss_cold, -8 dBm first, with its C(V) over the whole swing. It
+       discharged the cell by 0.13 uA, and its bias lines alone cost 2.0 uA.
+       The C(V) never falls below 26 to 34% of the inverted value, so the
+       capacitors do not switch off on the conducting side as the plan
+       assumed.
+     - routes-b of ``make routes`` (doc/routes/route_b.rst)
+   * - S5
+     - Route C at ss_cold, -8 dBm into 1.2 V. The plan quoted thresholds of
+       0.7 to 0.9 V, the equal-strength sizes cost gate capacitance and L2
+       loss, and the stress figure would cover no device.
+     - serious
+     - The kit's thresholds were measured (0.80 / 0.89 V and -1.00 /
+       -1.10 V at tt / ss). Four sizings were retuned at ss_cold, -8 dBm
+       first, and the best charged the cell by 0.009 uA. The record states
+       that with both devices thick-oxide the stress figure covers no
+       1.8 V device.
+     - routes-c of ``make routes`` (doc/routes/route_c.rst); the threshold
+       bench of route 0
+

@@ -7,7 +7,8 @@ benches. The studies below run outside CI, because together they take
 several hours of simulation: the safe input power sweep that rates device
 stress, the shortest benches at the crossings of the specification's ranges,
 the long reference runs that check the gate hold, the input power sweep with
-the drain under weak RF, the loss split and the limiter set point. You run
+the drain under weak RF, the loss split, the limiter set point and the routes
+to the 5 dBm row. You run
 each one with a make target. Every figure below names the run that made it, the view of
 rectifier_core that it simulated (extracted or schematic) and the design it
 belongs to.
@@ -1182,3 +1183,275 @@ sized for the rectifier's own input resistance. A linear shunt that cuts
 the input in phase therefore reaches a safe stress at every point, but only
 by giving up the 1.5 V cell's charge and, at 5 dBm, the -6 dB match. Stress
 here counts the RF turn-on, as the specification's row does.
+
+Routes to the 5 dBm row
+-----------------------
+
+The stress_5dbm row reads 2.442 V at ss_cold, 5 dBm into a 1.5 V cell on the
+present core (M2 gate to vbat, ``make sweep``). A static gate drive cannot
+close it, because the gate swing that the -8 dBm row needs puts each gate
+too far beyond mid in its device's blocking half-cycle once rf is large.
+Four routes were read against the locked rows, each only as far as its
+first deciding figure. Every route's parts are schematic elements on the
+pins of the extracted core (rf, grf, gate_n, gate_p, mid, vbat), so that
+the core keeps the match that L1 was tuned for, except route C, whose new
+rectifier devices are not drawn. Every figure below comes from the present
+core at M1 L 0.48 um with the design files of commit 8f882a6. Command::
+
+   make routes
+
+which runs ``routes-zero``, ``routes-a``, ``routes-b`` and ``routes-c`` in
+that order (``ROUTE_JOBS`` runs at once, 4 by default). The records of
+routes A, B and C are doc/routes/route_a.rst, route_b.rst and route_c.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Parts
+     - First deciding figure
+     - Result
+     - Verdict
+   * - 0, rf limiter alone
+     - a linear shunt at rf behind a MIM block, set by the worst sensed
+       pair, with ideal control and then with a 5 V native shunt device
+     - stress over the run at 5 dBm into 1.5 V and through a 3 dB step,
+       with PCE at 0 dBm into 1.2 V held, ss_cold and ff_hot
+     - no set point holds both: 1.88 V keeps 1.958 V over the run at
+       ss_cold, 5 dBm but costs PCE at 0 dBm into 1.2 V, and 1.95 V keeps
+       that PCE (50.2% at ss_cold) but reads 2.003 to 2.013 V at 5 dBm;
+       a limiter gated by input power overstresses on the ramp;
+       3 dB steps overshoot the settled pair by
+       40 to 180 mV, to 2.008 to 2.143 V at 5 dBm
+     - misses (stability and window)
+   * - A, gate compression by the RF
+     - thick-oxide varactors in series with CBN and CBP, biased by an ideal
+       control that also drives an ideal rf shunt, free gates
+     - stress over a free-gate run and net charge, ss_cold, 5 dBm, 1.5 V
+     - 1.960 V over 26,000 cycles, but the cell discharges by 0.09 uA once
+       the gate means decay (settled state 1.0 uA at 1.965 V)
+     - misses (no charge)
+   * - B, asymmetric swing from MOS capacitors
+     - pfet_01v8_lvt and nfet_01v8_lvt capacitors from each gate to a
+       DC-blocked node near mid, with bias lines
+     - charge at ss_cold, -8 dBm into 1.2 V
+     - -0.13 uA with both sizings (4.41 uA without the parts)
+     - misses (charge_m8dbm)
+   * - C, thick-oxide rectifier devices
+     - pfet_g5v0d10v5 and nfet_g5v0d10v5 at L 0.5 um, L1, L2 and the gate
+       coupling retuned, schematic core
+     - charge at ss_cold, -8 dBm into 1.2 V after an L1 retune
+     - 0.009 uA at best (37 points), -0.46 and -2.69 uA at tt and ff_hot
+     - misses (charge_m8dbm)
+
+No route meets every locked row, so no drive block is built and the row
+stays pending with its best figure (doc/stress/rf_limiter.rst).
+
+Route 0 with ideal control
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+study/routes/zero/ideal.sp is study/limiter/shunt.sp with the fixed shunt
+replaced by an ideal control (study/routes/zero/control.inc). A behavioural
+source reads the largest of the six terminal pairs of M1 and M2 without
+loading them. A peak detector follows it within a fraction of a cycle and
+releases over 2,000 cycles, and two one-cycle sections smooth the result.
+The shunt's conductance rises by ``gain`` (S/V) with the smoothed pair above
+``vset``, behind the same 100 x 100 um MIM block as the set-point bench.
+The port source ramps up over 100 cycles as in every pce run, and for the
+step points it jumps by 3 dB at cycle 600 of 1,000 (``step_db``,
+``step_cycle``).
+
+The smoothing is needed. A first version of the deck without it modulated
+the conductance within each cycle and so clipped rf at its crests: at
+ss_cold, 5 dBm into 1.5 V and 1 S/V the pair read 1.949 V but the cell
+discharged by 19.5 uA. Proportional gains of 0.3 S/V and 1 S/V oscillated
+with the smoothing in place (S11 of -3.3 and -0.9 dB and no net charge), so
+0.1 S/V is used. Those were single runs of earlier versions of the deck and
+are not part of ``make routes``. An integrating control (``rate``) removes
+the proportional offset and holds the pair at its set point, but it follows
+the ramp too slowly. At ss_cold, 5 dBm into 1.5 V, with ``--at vset=1.96
+--at rate=2.4e8 --at release=200`` and a gain of 0.1 or 0.3 S/V, the run
+reached 2.096 and 2.193 V, and 2.091 V with five times the rate, while its
+control held the smoothed pair at 1.96 V with 3.4 to 5.2 uA of charge.
+
+study/routes/zero/route.py runs each point at ss_cold and ff_hot and writes
+build/routes/zero/NAME/table.rst. A run whose cell current drifts by more
+than 0.5% between its last two windows has no settled figures, and the
+table then gives the figures of its last window (study/routes/zero/window.inc),
+with the bench's note. Stress is the largest pair over the whole run from RF
+turn-on, the net charge and PCE are the last window's, and the shunt is the
+conductance over the last 100 cycles.
+
+Set point 1.88 V, ``python3 study/routes/zero/route.py --bench ideal --out
+build/routes/zero/p188 --set vset=1.88 --set gain=0.1``, 14 runs of 80 to
+150 s:
+
+.. csv-table::
+   :header: "Point", "Stress over run (V)", "Net charge (uA)", "PCE (%)", "S11 (dB)", "rf amplitude (V)", "Sensed pair at end (V)", "Shunt (mS)", "Notes"
+
+   "ss_cold, 5 dBm, 1.5 V", "1.958", "0.97", "0.0", "-4.62", "0.870", "1.938", "5.65", "settled"
+   "ss_cold, 0 dBm, 1.5 V", "1.938", "0.13", "0.0", "-8.92", "0.853", "1.915", "2.94", "settled"
+   "ss_cold, 5 dBm, 1.2 V", "1.918", "313.24", "11.9", "-5.38", "0.926", "1.913", "3.40", "settled"
+   "ss_cold, 0 dBm, 1.2 V", "1.893", "247.02", "29.6", "none", "none", "1.889", "0.86", "DUT dut not settled: the cell current drifts 1.40044 % between the last two windows"
+   "ss_cold, -8 dBm, 1.2 V", "1.652", "4.41", "3.3", "-2.63", "0.766", "1.652", "0.00", "settled"
+   "ss_cold, step 2 to 5 dBm, 1.5 V", "2.114", "0.93", "0.0", "none", "none", "1.936", "5.68", "DUT dut not settled: xdut.gate_p ends 2.58181 mV from its operating point"
+   "ss_cold, step -3 to 0 dBm, 1.5 V", "2.063", "0.06", "0.0", "-8.89", "0.851", "1.903", "2.94", "settled"
+   "ff_hot, 5 dBm, 1.5 V", "1.947", "20.78", "1.0", "none", "none", "1.939", "5.19", "DUT dut not settled: the cell current drifts 2.23222 % between the last two windows"
+   "ff_hot, 0 dBm, 1.5 V", "1.921", "2.90", "0.4", "none", "none", "1.900", "2.55", "DUT dut not settled: the cell current drifts 2.60128 % between the last two windows"
+   "ff_hot, 5 dBm, 1.2 V", "1.905", "619.13", "23.5", "-5.21", "0.943", "1.901", "2.05", "settled"
+   "ff_hot, 0 dBm, 1.2 V", "1.870", "439.08", "52.7", "-8.82", "0.916", "1.850", "0.00", "settled"
+   "ff_hot, -8 dBm, 1.2 V", "1.616", "11.83", "9.0", "-3.23", "0.730", "1.579", "0.00", "settled"
+   "ff_hot, step 2 to 5 dBm, 1.5 V", "2.008", "24.05", "1.1", "-4.94", "0.878", "1.928", "5.12", "settled"
+   "ff_hot, step -3 to 0 dBm, 1.5 V", "1.965", "3.41", "0.5", "none", "none", "1.914", "2.51", "DUT dut not settled: the cell current drifts 1.53348 % between the last two windows DUT dut not settled: xdut.gate_p ends 3.52909 mV from its operating point"
+
+Set point 1.95 V, the same with ``--set vset=1.95``:
+
+.. csv-table::
+   :header: "Point", "Stress over run (V)", "Net charge (uA)", "PCE (%)", "S11 (dB)", "rf amplitude (V)", "Sensed pair at end (V)", "Shunt (mS)", "Notes"
+
+   "ss_cold, 5 dBm, 1.5 V", "2.013", "6.40", "0.3", "-4.96", "0.916", "2.008", "5.22", "settled"
+   "ss_cold, 0 dBm, 1.5 V", "1.991", "1.49", "0.2", "-10.07", "0.901", "1.976", "2.60", "settled"
+   "ss_cold, 5 dBm, 1.2 V", "1.980", "476.44", "18.1", "-5.56", "0.962", "1.975", "2.56", "settled"
+   "ss_cold, 0 dBm, 1.2 V", "1.946", "418.11", "50.2", "-9.53", "0.961", "1.943", "0.00", "settled"
+   "ss_cold, -8 dBm, 1.2 V", "1.652", "4.41", "3.3", "-2.63", "0.766", "1.652", "0.00", "settled"
+   "ss_cold, step 2 to 5 dBm, 1.5 V", "2.143", "6.98", "0.3", "-4.98", "0.916", "1.997", "5.20", "settled"
+   "ss_cold, step -3 to 0 dBm, 1.5 V", "2.084", "1.54", "0.2", "none", "none", "1.972", "2.70", "DUT dut not settled: the cell current drifts 0.605397 % between the last two windows"
+   "ff_hot, 5 dBm, 1.5 V", "2.003", "81.66", "3.9", "none", "none", "1.996", "4.52", "DUT dut not settled: the cell current drifts 0.561294 % between the last two windows"
+   "ff_hot, 0 dBm, 1.5 V", "1.987", "33.59", "5.0", "none", "none", "1.965", "2.01", "DUT dut not settled: the cell current drifts 1.17936 % between the last two windows"
+   "ff_hot, 5 dBm, 1.2 V", "1.968", "818.10", "31.0", "-5.15", "0.998", "1.962", "1.03", "settled"
+   "ff_hot, 0 dBm, 1.2 V", "1.870", "439.08", "52.7", "-8.82", "0.916", "1.850", "0.00", "settled"
+   "ff_hot, -8 dBm, 1.2 V", "1.616", "11.83", "9.0", "-3.23", "0.730", "1.579", "0.00", "settled"
+   "ff_hot, step 2 to 5 dBm, 1.5 V", "2.074", "83.96", "4.0", "none", "none", "1.994", "4.49", "DUT dut not settled: the cell current drifts 4.81971 % between the last two windows"
+   "ff_hot, step -3 to 0 dBm, 1.5 V", "2.008", "27.48", "4.1", "none", "none", "1.968", "2.09", "DUT dut not settled: the cell current drifts 34.1609 % between the last two windows"
+
+The two set points bracket what a proportional limiter can do. At 1.88 V
+the 5 dBm rows hold (1.958 V over the run at ss_cold into 1.5 V, with
+0.97 uA of charge), but the limiter acts at 0 dBm into a 1.2 V cell, whose
+pair reads 1.946 V unlimited at ss_cold. A shunt of 0.86 mS there takes
+about a third of the available power (by hand), and the last window reads
+29.6% PCE there against the 40% row. At 1.95 V the limiter
+stays idle at 0 dBm into 1.2 V (50.2%), and the pair at 5 dBm rises to the
+set point plus the shunt over the gain, 2.003 to 2.013 V into 1.5 V. A 3 dB
+step overshoots the settled pair by 40 to 180 mV at both set points, to
+2.008 to 2.143 V when it steps to 5 dBm. The window for the set point at a 1.2 V cell lies between
+1.946 V (the static stress at 0 dBm, ss_cold) and 1.98 V less the loop's
+overshoot, which is already larger than the window.
+
+A limiter that stays idle at 0 dBm into a 1.2 V cell could use a lower set
+point at 5 dBm. The same deck reads such a limiter with ``gate_dbm``: the
+shunt stays open while the available power, ramp and step included, is
+below 2.5 dBm, as an ideal power detector would hold it. ``python3
+study/routes/zero/route.py --bench ideal --out build/routes/zero/gated
+--set vset=1.90 --set gain=0.1 --set gate_dbm=2.5``:
+
+.. csv-table::
+   :header: "Point", "Stress over run (V)", "Net charge (uA)", "PCE (%)", "S11 (dB)", "rf amplitude (V)", "Sensed pair at end (V)", "Shunt (mS)", "Notes"
+
+   "ss_cold, 5 dBm, 1.5 V", "2.322", "1.68", "0.1", "-4.71", "0.883", "1.956", "5.53", "settled"
+   "ss_cold, 0 dBm, 1.5 V", "2.233", "369.65", "55.4", "-10.43", "1.067", "2.231", "0.00", "settled"
+   "ss_cold, 5 dBm, 1.2 V", "2.029", "357.00", "13.5", "-5.44", "0.936", "1.934", "3.16", "settled"
+   "ss_cold, 0 dBm, 1.2 V", "1.946", "418.11", "50.2", "-9.53", "0.961", "1.943", "0.00", "settled"
+   "ss_cold, -8 dBm, 1.2 V", "1.652", "4.41", "3.3", "-2.63", "0.766", "1.652", "0.00", "settled"
+   "ss_cold, step 2 to 5 dBm, 1.5 V", "2.307", "1.09", "0.1", "none", "none", "1.954", "5.83", "DUT dut not settled: the cell current drifts 1.31837 % between the last two windows"
+   "ss_cold, step -3 to 0 dBm, 1.5 V", "2.251", "369.65", "55.4", "-10.43", "1.067", "2.231", "0.00", "settled"
+   "ff_hot, 5 dBm, 1.5 V", "4.209", "-2407.46", "-114.2", "none", "none", "4.185", "228.62", "DUT dut not settled: the cell current drifts 0.686666 % between the last two windows DUT dut not settled: xdut.gate_n ends -7.57396 mV from its operating point DUT dut not settled: xdut.gate_p ends -5.75107 mV from its operating point"
+   "ff_hot, 0 dBm, 1.5 V", "2.160", "372.78", "55.9", "-9.32", "1.021", "2.137", "0.00", "settled"
+   "ff_hot, 5 dBm, 1.2 V", "1.951", "675.97", "25.7", "-5.22", "0.959", "1.920", "1.76", "settled"
+   "ff_hot, 0 dBm, 1.2 V", "1.870", "439.08", "52.7", "-8.82", "0.916", "1.850", "0.00", "settled"
+   "ff_hot, -8 dBm, 1.2 V", "1.616", "11.83", "9.0", "-3.23", "0.730", "1.579", "0.00", "settled"
+   "ff_hot, step 2 to 5 dBm, 1.5 V", "4.213", "-2407.25", "-114.2", "none", "none", "4.187", "228.63", "DUT dut not settled: the cell current drifts 0.7337 % between the last two windows DUT dut not settled: xdut.gate_n ends -7.82652 mV from its operating point DUT dut not settled: xdut.gate_p ends -5.59568 mV from its operating point"
+   "ff_hot, step -3 to 0 dBm, 1.5 V", "2.150", "372.79", "55.9", "-9.32", "1.021", "2.137", "0.00", "settled"
+
+It keeps the 0 dBm point into 1.2 V (50.2% at ss_cold), but a 1.5 V cell
+passes 2.2 to 2.3 V on the ramp before the shunt engages, because the pairs
+already exceed 1.98 V at 0 dBm there, and the row counts from RF turn-on.
+At ff_hot, 5 dBm into 1.5 V the shunt engaged at once at full gain and the
+loop latched: the shunt rose to 229 mS, M2 conducted backwards, the cell
+lost 2.4 mA and the pairs read 4.2 V. A sensed pair that the shunt cannot
+lower (mid to a rail, once a device conducts backwards) makes the loop
+regenerative, so a limiter must sense only the gate-to-rail pairs that rf
+sets.
+
+A set point that follows the cell (1.95 V at 1.2 V, 1.88 V at 1.5 V) was not
+run as such. The runs above bound it: it would read 1.958 and 1.947 V at
+5 dBm into 1.5 V and 1.980 and 1.968 V at 5 dBm into 1.2 V (ss_cold and
+ff_hot), the last at the limit itself, while the 3 dB steps still reach
+2.008 to 2.143 V.
+
+Route 0 with real devices
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+study/routes/zero/device.sp keeps the ideal control but replaces the ideal
+shunt by a real one: an nfet_05v0_nvt (W 150 um, L 0.9 um) whose channel
+terminals are DC-blocked by 70 x 70 um MIMs and held at vbat through
+1 Mohm, so that no junction on the rf swing is forward-biased. Two
+15 x 15 um MIMs carry half the channel's swing onto the gate, so that the
+channel conducts alike in both half-cycles. The gate's DC comes from the
+control through 2 kohm, ``offset`` above vbat at the set point and rising
+by ``gain`` volts a volt of sensed pair. ``python3
+study/routes/zero/route.py --bench device --out build/routes/zero/device_off
+--set vset=1.92 --set offset=-0.3 --set gain=15``:
+
+.. csv-table::
+   :header: "Point", "Stress over run (V)", "Net charge (uA)", "PCE (%)", "S11 (dB)", "rf amplitude (V)", "Sensed pair at end (V)", "Shunt (mS)", "Notes"
+
+   "ss_cold, 5 dBm, 1.5 V", "2.010", "1.42", "0.1", "-3.35", "0.908", "1.978", "none", "settled"
+   "ss_cold, 0 dBm, 1.5 V", "1.981", "1.12", "0.2", "none", "none", "1.963", "none", "DUT dut not settled: the cell current drifts 1.00036 % between the last two windows"
+   "ss_cold, 5 dBm, 1.2 V", "1.965", "383.38", "14.5", "none", "none", "1.954", "none", "DUT dut not settled: the cell current drifts 0.525466 % between the last two windows"
+   "ss_cold, 0 dBm, 1.2 V", "1.860", "219.13", "26.3", "-3.70", "0.904", "1.856", "none", "settled"
+   "ss_cold, -8 dBm, 1.2 V", "1.262", "-0.08", "-0.1", "-1.64", "0.492", "1.261", "none", "settled"
+   "ss_cold, step 2 to 5 dBm, 1.5 V", "2.161", "1.44", "0.1", "-3.29", "0.907", "1.984", "none", "settled"
+   "ss_cold, step -3 to 0 dBm, 1.5 V", "2.149", "1.12", "0.2", "none", "none", "1.964", "none", "DUT dut not settled: the cell current drifts 0.989674 % between the last two windows"
+   "ff_hot, 5 dBm, 1.5 V", "1.995", "14.27", "0.7", "none", "none", "1.973", "none", "DUT dut not settled: xdut.gate_p ends 2.39243 mV from its operating point"
+   "ff_hot, 0 dBm, 1.5 V", "1.973", "11.43", "1.7", "none", "none", "1.945", "none", "DUT dut not settled: the cell current drifts 1.73908 % between the last two windows"
+   "ff_hot, 5 dBm, 1.2 V", "1.947", "696.79", "26.4", "-3.94", "0.962", "1.935", "none", "settled"
+   "ff_hot, 0 dBm, 1.2 V", "1.828", "299.19", "35.9", "-4.78", "0.867", "1.803", "none", "settled"
+   "ff_hot, -8 dBm, 1.2 V", "1.315", "-0.84", "-0.6", "-2.01", "0.557", "1.312", "none", "settled"
+   "ff_hot, step 2 to 5 dBm, 1.5 V", "2.123", "14.94", "0.7", "none", "none", "1.978", "none", "DUT dut not settled: the cell current drifts 0.877214 % between the last two windows"
+   "ff_hot, step -3 to 0 dBm, 1.5 V", "2.083", "14.58", "2.2", "none", "none", "1.960", "none", "DUT dut not settled: the cell current drifts 9.55279 % between the last two windows DUT dut not settled: xdut.gate_p ends -2.02475 mV from its operating point"
+
+The shunt's idle capacitance (about 0.3 pF from its junctions and bootstrap
+capacitors) detunes the match: the cell discharges at -8 dBm at both
+corners and the PCE at 0 dBm into 1.2 V falls to 26.3% at ss_cold. A first
+run with the gate 0.2 V above vbat at the set point did the same (-0.08 and
+-0.87 uA at -8 dBm). A real shunt therefore needs its idle load sized into
+L1 and L2, as design review item L4 asks, before its set point matters.
+
+The threshold of a real control sets the last figure. study/routes/zero/threshold.sp
+reads each candidate device's gate voltage at 100 nA a square with 50 mV
+across it (``signoff sim study/routes/zero/harvester.toml threshold
+--corner tt,ss_cold,ff_hot``):
+
+.. csv-table::
+   :header: "Device", "tt, 27 C (V)", "ss_cold, 0 C (V)", "ff_hot, 70 C (V)", "Spread (V)"
+
+   "nfet_g5v0d10v5, L 0.5 um", "0.800", "0.886", "0.693", "0.193"
+   "pfet_g5v0d10v5, L 0.5 um", "-0.997", "-1.097", "-0.871", "0.226"
+   "nfet_05v0_nvt, L 0.9 um", "0.104", "0.160", "0.029", "0.131"
+   "nfet_01v8_lvt, L 0.25 um", "0.533", "0.578", "0.478", "0.100"
+   "nfet_g5v0d10v5 less nfet_05v0_nvt", "0.696", "0.725", "0.664", "0.061"
+
+Even the difference of two thresholds spreads by 61 mV, 8.8% of its value,
+which is about 170 mV at a 1.95 V set point. The window at a 1.2 V cell is
+under 34 mV, and at a 1.5 V cell 137 mV (the charge threshold at 1.843 V to
+1.98 V), both before the loop's overshoot. Route 0 therefore needs a
+reference of about 1% over the corners and 0 to 70 C, powered within the
+drain's headroom or from the RF, and a loop faster than the 3 dB step. With
+neither in hand, it misses.
+
+Verdict
+~~~~~~~
+
+No route meets every locked row at ss_cold and ff_hot, so the stress row
+stays out of reach with this doubler and the present drive. Route 0 came
+nearest, with ideal control and a set point of 1.88 V (1.958 V over the run
+at ss_cold, 5 dBm into 1.5 V), and it misses on two counts that a better
+circuit alone would not mend: the set point at a 1.2 V cell must lie in a
+window narrower than the loop's step overshoot, and no on-chip threshold
+holds that window. Gating the limiter by input power fails on the ramp of a
+1.5 V cell, and a set point that follows the cell leaves no margin at 5 dBm
+into 1.2 V and still fails the step.
+
+The study took about 200 minutes of core time on route 0 (eight sets of 14
+runs, of which two were repeated when the window figures were added, and a
+few single runs), 56 on route A, 8 on route B and 12 on route C.

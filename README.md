@@ -64,7 +64,9 @@ The stretch figure (50% at tt) reads 53.4%. The row stress_0dbm (1.98 V at
 0 dBm into 1.2 V) is met at every corner and at all nine crossings (1.864 to
 1.947 V, `make crossings`, doc/studies.rst). The stress row at 5 dBm is out
 of reach with a static drive in this doubler (doc/stress/, `make
-stress-attempts`), so the IP carries a rating instead. The model row is met
+stress-attempts`), and none of four drives that change with the RF keeps the
+other rows (doc/studies.rst, Routes to the 5 dBm row, `make routes`), so the
+IP carries a rating instead. The model row is met
 with 0.05 points to spare (doc/model.rst, Agreement). The open items, with
 their reasons, are in `signoff/pending`.
 
@@ -138,8 +140,8 @@ that everything that failed is on the pending list.
 | tests/ | netlist check, measurement tests (tests/cases), study run reader test, model and plot tests, planted faults (tests/faults) |
 | signoff/ | configuration, locked limits, open items |
 | layout/ | Magic Tcl script of the drawn core, layout picture script |
-| study/ | configuration and scripts of the studies outside CI, the patches of the stress attempts (study/stress) and the study-only shunt of the limiter set point (study/limiter) |
-| doc/ | datasheet, model, design review, design notes, design failures, layout note, studies, sweep tables and plots, stress attempt records (doc/stress) |
+| study/ | configuration and scripts of the studies outside CI, the patches of the stress attempts (study/stress), the study-only shunt of the limiter set point (study/limiter) and the route decks (study/routes) |
+| doc/ | datasheet, model, design review, design notes, design failures, layout note, studies, sweep tables and plots, stress attempt records (doc/stress), route records (doc/routes) |
 
 ## Pins
 
@@ -191,6 +193,7 @@ that made them.
 | `make loss-split` | energy balance of every element at three points, with the model's split beside it | doc/studies.rst, doc/model.rst |
 | `make weak-rf-estimate` | gate swings at ff_hot under weak RF and the stack leakage estimate from them | doc/design_failures.rst |
 | `make limiter-setpoint` | a linear shunt at rf swept to the stress set point and to the charge threshold, study only | doc/studies.rst |
+| `make routes` | the routes to the 5 dBm row at a 1.5 V cell (limiter, compression, MOS capacitors, thick-oxide devices), each as far as its first deciding figure | doc/studies.rst, doc/routes/ |
 | `make compact-fit` | fits an EKV law to M1's block simulation of the sweep | doc/design_failures.rst |
 | `make stress-attempts` | the stress attempts, each on a patched copy of the project, extracted (`ATTEMPTS=NAME` for some) | doc/stress/ |
 | `make drive-steps` | the design steps of the gate drive revision, schematic core with the drawn core's wiring | doc/drive_steps.csv, doc/design_failures.rst |
