@@ -1274,6 +1274,17 @@ the ramp too slowly. At ss_cold, 5 dBm into 1.5 V, with ``--at vset=1.96
 reached 2.096 and 2.193 V, and 2.091 V with five times the rate, while its
 control held the smoothed pair at 1.96 V with 3.4 to 5.2 uA of charge.
 
+The smoothing is not what sets the step's overshoot. With both sections cut
+to 0.2 cycles, four runs of::
+
+   signoff sim study/routes/zero/harvester.toml ideal --corner ss_cold --at pin_dbm=5 --at vdd=1.5 --at step_db=0,3 --at vset=1.95 --at gain=0.1,0.3 --at smoothing=0.2 --samples 0 -j 4 --out build/routes/zero/smoothing
+
+the 3 dB step read 2.068 V over the run against a
+settled pair of 2.002 V at 0.1 S/V, an overshoot of 66 mV where the 1-cycle
+sections gave 146 mV. At 0.3 S/V the loop still oscillated (8.6 mS of
+shunt, S11 of -3.0 dB and 0.3 to 0.7 uA of charge), so the gain is limited
+by the match and gate network rather than by the smoothing.
+
 study/routes/zero/route.py runs each point at ss_cold and ff_hot and writes
 build/routes/zero/NAME/table.rst. A run whose cell current drifts by more
 than 0.5% between its last two windows has no settled figures, and the
@@ -1281,6 +1292,12 @@ table then gives the figures of its last window (study/routes/zero/window.inc),
 with the bench's note. Stress is the largest pair over the whole run from RF
 turn-on, the net charge and PCE are the last window's, and the shunt is the
 conductance over the last 100 cycles.
+
+The RF-off drain was not simulated with route 0's parts. The ideal control
+draws no current and the shunt is DC-blocked, so the drain stays the core's
+365.8 nA at ff_hot, 1.5 V (``make sweep``, doc/idle.csv), and a real
+control's own current is not known. Routes A, B and C stopped before their
+drain was read.
 
 Set point 1.88 V, ``python3 study/routes/zero/route.py --bench ideal --out
 build/routes/zero/p188 --set vset=1.88 --set gain=0.1``, 14 runs of 80 to

@@ -15,19 +15,19 @@ vsense sense port 0
 * Ideal control of the worst pair
 * The pair is read without load from the six terminal pairs of M1 and M2.
 * The peak detector charges in a fraction of a cycle and releases over
-* release cycles. Two one-cycle sections smooth its sawtooth, because a
-* conductance that moves within the cycle clips rf at its crests, loses the
-* gates' phase against mid and discharges the cell.
-.subckt ideal_control smooth vbat vss gate_n gate_p mid params: release=2000
+* release cycles. Two sections of smoothing cycles each smooth its sawtooth,
+* because a conductance that moves within the cycle clips rf at its crests,
+* loses the gates' phase against mid and discharges the cell.
+.subckt ideal_control smooth vbat vss gate_n gate_p mid params: release=2000 smoothing=1
 bpair pair vss v=max(max(max(abs(v(vbat,gate_n)), abs(v(gate_p,vss))), max(abs(v(gate_n,mid)), abs(v(gate_p,mid)))), max(abs(v(mid,vss)), abs(v(mid,vbat))))
 bcharge vss peak i=1*max(v(pair,peak), 0)
 cpeak peak vss 1p
 rrelease peak vss {release/f0/1p}
 bcopy copy vss v=v(peak,vss)
-rfirst copy first {1/f0/1p}
+rfirst copy first {smoothing/f0/1p}
 cfirst first vss 1p
 bsecond_copy second_copy vss v=v(first,vss)
-rsecond second_copy smooth {1/f0/1p}
+rsecond second_copy smooth {smoothing/f0/1p}
 csmooth smooth vss 1p
 .ends ideal_control
 

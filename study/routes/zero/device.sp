@@ -1,5 +1,5 @@
 * Harvester with a device shunt under ideal control
-.param pin_dbm=5 vdd=1.5 vset=1.88 gain=10 offset=0.2 release=2000 step_db=0 step_cycle=600
+.param pin_dbm=5 vdd=1.5 vset=1.88 gain=10 offset=0.2 release=2000 smoothing=1 step_db=0 step_cycle=600
 
 * Kit models and blocks, for a run by hand
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -43,7 +43,7 @@ vcell_dut vbat_dut 0 {vdd}
 vbias_dut vbat_dut bias_dut 0
 xhold_n xdut.gate_n gate_hold
 xhold_p xdut.gate_p gate_hold
-xcontrol smooth vbat_dut 0 xdut.gate_n xdut.gate_p xdut.mid ideal_control release={release}
+xcontrol smooth vbat_dut 0 xdut.gate_n xdut.gate_p xdut.mid ideal_control release={release} smoothing={smoothing}
 
 * Gate drive of the ideal control
 * The gate sits offset above vbat at the threshold and rises by gain volts a volt of sensed pair above vset
