@@ -215,6 +215,7 @@ routes: routes-zero routes-a routes-b routes-c
 routes-zero: netlist layout
 	$(PYTHON) study/routes/zero/route.py --bench ideal --out $(BUILD)/routes/zero/p188 --jobs $(ROUTE_JOBS) --set vset=1.88 --set gain=0.1
 	$(PYTHON) study/routes/zero/route.py --bench ideal --out $(BUILD)/routes/zero/p195 --jobs $(ROUTE_JOBS) --set vset=1.95 --set gain=0.1
+	$(PYTHON) study/routes/zero/route.py --bench ideal --out $(BUILD)/routes/zero/cell --jobs $(ROUTE_JOBS) --set vset=1.95 --set slope=-0.2333 --set gain=0.1
 	$(PYTHON) study/routes/zero/route.py --bench ideal --out $(BUILD)/routes/zero/gated --jobs $(ROUTE_JOBS) --set vset=1.90 --set gain=0.1 --set gate_dbm=2.5
 	$(PYTHON) study/routes/zero/route.py --bench device --out $(BUILD)/routes/zero/device_off --jobs $(ROUTE_JOBS) --set vset=1.92 --set offset=-0.3 --set gain=15
 	$(SIGNOFF) sim study/routes/zero/harvester.toml ideal --corner ss_cold --at pin_dbm=5 --at vdd=1.5 --at step_db=0,3 --at vset=1.95 --at gain=0.1,0.3 --at smoothing=0.2 --samples 0 -j 4 --out $(BUILD)/routes/zero/smoothing

@@ -762,8 +762,12 @@ its first deciding figure, so none was built.
   overshoot, and the best on-chip threshold (the difference of two device
   thresholds) spreads by about 170 mV at that level. A real shunt
   (nfet_05v0_nvt, DC-blocked, bootstrapped gate) also lost the -8 dBm row
-  through its idle capacitance. Fix: none in this doubler. A power-gated
-  limiter with a lower set point is the untried remainder.
+  through its idle capacitance. A limiter gated by input power overstressed
+  on the ramp of a 1.5 V cell before it engaged (2.2 to 2.3 V) and latched
+  at ff_hot, and a set point that follows the cell (1.95 V at 1.2 V, 1.88 V
+  at 1.5 V) held every static pair, the worst at 1.980 V, but stopped the
+  charge at ss_cold, 0 dBm into 1.5 V (-0.04 uA). Fix: none in this
+  doubler.
 - Route A, varactors in series with CBN and CBP. A free-gate run at ss_cold,
   5 dBm into 1.5 V held 1.960 V over 26,000 cycles but ended discharging the
   cell (-0.09 uA). Cause: each varactor bias step lands about 0.8 of itself

@@ -1220,7 +1220,9 @@ routes A, B and C are doc/routes/route_a.rst, route_b.rst and route_c.rst.
      - no set point holds both: 1.88 V keeps 1.958 V over the run at
        ss_cold, 5 dBm but costs PCE at 0 dBm into 1.2 V, and 1.95 V keeps
        that PCE (50.2% at ss_cold) but reads 2.003 to 2.013 V at 5 dBm;
-       a limiter gated by input power overstresses on the ramp;
+       a limiter gated by input power overstresses on the ramp, and a set
+       point that follows the cell stops the charge at ss_cold, 0 dBm into
+       1.5 V;
        3 dB steps overshoot the settled pair by
        40 to 180 mV, to 2.008 to 2.143 V at 5 dBm
      - misses (stability and window)
@@ -1389,11 +1391,34 @@ lower (mid to a rail, once a device conducts backwards) makes the loop
 regenerative, so a limiter must sense only the gate-to-rail pairs that rf
 sets.
 
-A set point that follows the cell (1.95 V at 1.2 V, 1.88 V at 1.5 V) was not
-run as such. The runs above bound it: it would read 1.958 and 1.947 V at
-5 dBm into 1.5 V and 1.980 and 1.968 V at 5 dBm into 1.2 V (ss_cold and
-ff_hot), the last at the limit itself, while the 3 dB steps still reach
-2.008 to 2.143 V.
+A set point that follows the cell, 1.95 V at 1.2 V and 1.88 V at 1.5 V
+(``slope`` in volts a volt of cell), keeps the limiter idle at 0 dBm into
+1.2 V and low at 1.5 V. ``python3 study/routes/zero/route.py --bench ideal
+--out build/routes/zero/cell --set vset=1.95 --set slope=-0.2333 --set
+gain=0.1``:
+
+.. csv-table::
+   :header: "Point", "Stress over run (V)", "Net charge (uA)", "PCE (%)", "S11 (dB)", "rf amplitude (V)", "Sensed pair at end (V)", "Shunt (mS)", "Notes"
+
+   "ss_cold, 5 dBm, 1.5 V", "1.958", "0.81", "0.0", "-4.57", "0.870", "1.934", "5.70", "settled"
+   "ss_cold, 0 dBm, 1.5 V", "1.938", "-0.04", "-0.0", "none", "none", "1.904", "2.99", "DUT dut not settled: the cell current drifts 0.807409 % between the last two windows"
+   "ss_cold, 5 dBm, 1.2 V", "1.980", "476.44", "18.1", "-5.56", "0.962", "1.975", "2.56", "settled"
+   "ss_cold, 0 dBm, 1.2 V", "1.946", "418.11", "50.2", "-9.53", "0.961", "1.943", "0.00", "settled"
+   "ss_cold, -8 dBm, 1.2 V", "1.652", "4.41", "3.3", "-2.63", "0.766", "1.652", "0.00", "settled"
+   "ss_cold, step 2 to 5 dBm, 1.5 V", "2.079", "0.83", "0.0", "-4.56", "0.870", "1.936", "5.71", "settled"
+   "ss_cold, step -3 to 0 dBm, 1.5 V", "2.041", "0.19", "0.0", "none", "none", "1.909", "2.87", "DUT dut not settled: the cell current drifts 0.664793 % between the last two windows"
+   "ff_hot, 5 dBm, 1.5 V", "1.942", "21.92", "1.0", "none", "none", "1.927", "5.16", "DUT dut not settled: the cell current drifts 1.18424 % between the last two windows"
+   "ff_hot, 0 dBm, 1.5 V", "1.920", "2.99", "0.4", "none", "none", "1.909", "2.56", "DUT dut not settled: the cell current drifts 4.09635 % between the last two windows DUT dut not settled: xdut.gate_p ends 2.8274 mV from its operating point"
+   "ff_hot, 5 dBm, 1.2 V", "1.968", "818.10", "31.0", "-5.15", "0.998", "1.962", "1.03", "settled"
+   "ff_hot, 0 dBm, 1.2 V", "1.870", "439.08", "52.7", "-8.82", "0.916", "1.850", "0.00", "settled"
+   "ff_hot, -8 dBm, 1.2 V", "1.616", "11.83", "9.0", "-3.23", "0.730", "1.579", "0.00", "settled"
+   "ff_hot, step 2 to 5 dBm, 1.5 V", "2.033", "21.19", "1.0", "-4.90", "0.879", "1.930", "5.18", "settled"
+   "ff_hot, step -3 to 0 dBm, 1.5 V", "1.957", "4.08", "0.6", "none", "none", "1.916", "2.49", "DUT dut not settled: the cell current drifts 1.24216 % between the last two windows"
+
+Every static pair stays at or below 1.98 V, the worst at 1.980 V (ss_cold,
+5 dBm into 1.2 V) with no margin, and the PCE at 0 dBm into 1.2 V holds.
+The cell no longer charges at ss_cold, 0 dBm into 1.5 V (-0.04 uA in the
+last window), and the 3 dB steps still reach 2.033 to 2.079 V at 5 dBm.
 
 Route 0 with real devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1467,8 +1492,9 @@ circuit alone would not mend: the set point at a 1.2 V cell must lie in a
 window narrower than the loop's step overshoot, and no on-chip threshold
 holds that window. Gating the limiter by input power fails on the ramp of a
 1.5 V cell, and a set point that follows the cell leaves no margin at 5 dBm
-into 1.2 V and still fails the step.
+into 1.2 V, stops the charge at ss_cold, 0 dBm into 1.5 V and still fails
+the step.
 
-The study took about 200 minutes of core time on route 0 (eight sets of 14
-runs, of which two were repeated when the window figures were added, and a
-few single runs), 56 on route A, 8 on route B and 12 on route C.
+The study took about 240 minutes of core time on route 0 (nine sets of 14
+runs, of which two were repeated when the window figures were added, and
+about 20 single runs), 56 on route A, 8 on route B and 12 on route C.

@@ -37,12 +37,14 @@ csmooth smooth vss 1p
 * the error at rate and stops at zero. The shunt sits behind the same MIM DC
 * block as the set-point bench. While the available power, ramp and step
 * included, stays below gate_dbm the shunt is open, as an ideal power
-* detector would hold it.
-.subckt ideal_shunt rf vss smooth params: vset=1.96 rate=2.4e8 gain=0.1 dbm=0 step_db=0 step_cycle=600 gate_dbm=-100
-bintegrate vss siemens i=1p*{rate}*(v(smooth,vss) > {vset} ? v(smooth,vss)-{vset} : (v(siemens,vss) > 0 ? v(smooth,vss)-{vset} : 0))
+* detector would hold it. The set point moves by slope volts a volt of cell
+* from its value at 1.2 V.
+.subckt ideal_shunt rf vss smooth params: vset=1.96 slope=0 cell=1.2 rate=2.4e8 gain=0.1 dbm=0 step_db=0 step_cycle=600 gate_dbm=-100
+.param setpoint={vset + slope*(cell - 1.2)}
+bintegrate vss siemens i=1p*{rate}*(v(smooth,vss) > {setpoint} ? v(smooth,vss)-{setpoint} : (v(siemens,vss) > 0 ? v(smooth,vss)-{setpoint} : 0))
 csiemens siemens vss 1p
 rfloor siemens vss 1t
 xblock rf between sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-bshunt between vss i=({dbm}+20*log10(max(min(time*f0/100,1)*(time*f0 < {step_cycle} ? 10^(-{step_db}/20) : 1),1e-6)) >= {gate_dbm} ? 1 : 0)*v(between,vss)*(1e-3*max(v(siemens,vss), 0)+{gain}*max(v(smooth,vss)-{vset}, 0))
+bshunt between vss i=({dbm}+20*log10(max(min(time*f0/100,1)*(time*f0 < {step_cycle} ? 10^(-{step_db}/20) : 1),1e-6)) >= {gate_dbm} ? 1 : 0)*v(between,vss)*(1e-3*max(v(siemens,vss), 0)+{gain}*max(v(smooth,vss)-{setpoint}, 0))
 rbetween between vss 1g
 .ends ideal_shunt
