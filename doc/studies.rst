@@ -1217,14 +1217,11 @@ routes A, B and C are doc/routes/route_a.rst, route_b.rst and route_c.rst.
        pair, with ideal control and then with a 5 V native shunt device
      - stress over the run at 5 dBm into 1.5 V and through a 3 dB step,
        with PCE at 0 dBm into 1.2 V held, ss_cold and ff_hot
-     - no set point holds both: 1.88 V keeps 1.958 V over the run at
-       ss_cold, 5 dBm but costs PCE at 0 dBm into 1.2 V, and 1.95 V keeps
-       that PCE (50.2% at ss_cold) but reads 2.003 to 2.013 V at 5 dBm;
-       a limiter gated by input power overstresses on the ramp, and a set
-       point that follows the cell stops the charge at ss_cold, 0 dBm into
-       1.5 V;
-       3 dB steps overshoot the settled pair by
-       40 to 180 mV, to 2.008 to 2.143 V at 5 dBm
+     - At 1.88 V the run reads 1.958 V at ss_cold, 5 dBm, but the PCE at
+       0 dBm into 1.2 V falls to 29.6%. At 1.95 V that PCE holds (50.2%)
+       and 5 dBm reads 2.003 to 2.013 V. A 3 dB step to 5 dBm reads 2.008
+       to 2.143 V at both. A limiter gated by input power and a set point
+       that follows the cell miss as well.
      - misses (stability and window)
    * - A, gate compression by the RF
      - thick-oxide varactors in series with CBN and CBP, biased by an ideal
