@@ -97,6 +97,12 @@ of 120 minutes).
      - 40
      - 76 min (38 min of wall time, two at once)
      - not run
+   * - ``make routes``
+     - the four routes to the 5 dBm row, each on the core's pins (records in
+       doc/routes and Routes to the 5 dBm row below)
+     - about 160 pce runs, one 26,000-cycle run and a few small decks
+     - about 300 min (route C on the schematic, 12 min of it)
+     - route C only
 
 The variables of these targets are:
 
