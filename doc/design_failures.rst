@@ -765,9 +765,9 @@ its first deciding figure, so none was built.
   through its idle capacitance. A limiter gated by input power overstressed
   on the ramp of a 1.5 V cell before it engaged (2.2 to 2.3 V) and latched
   at ff_hot, and a set point that follows the cell (1.95 V at 1.2 V, 1.88 V
-  at 1.5 V) held every static pair, the worst at 1.980 V, but stopped the
-  charge at ss_cold, 0 dBm into 1.5 V (-0.04 uA). Fix: none in this
-  doubler.
+  at 1.5 V) held every static pair, the worst at 1.980 V, but its 3 dB
+  steps reached 2.033 and 2.079 V, and it left about zero charge at ss_cold,
+  0 dBm into 1.5 V (an unsettled run). Fix: none in this doubler.
 - Route A, varactors in series with CBN and CBP. A free-gate run at ss_cold,
   5 dBm into 1.5 V held 1.960 V over 26,000 cycles but ended discharging the
   cell (-0.09 uA). Cause: each varactor bias step lands about 0.8 of itself

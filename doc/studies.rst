@@ -685,8 +685,13 @@ The sweep was run on the present design (M1 450/0.48 um, M2 90/0.25 um,
 taps 8.9% of vbias apart, L1 30.5 nH, L2 23 nH) with ``make sweep
 SWEEP_JOBS=4``, on a machine shared by other jobs. It took 54 minutes of
 wall time for 84 pce runs (66 on the grid and 18 in the steps at -9, -8 and
--7 dBm), then the model curve and the RF-off bench. Every run settled, so no
-table lists a failure. The datasheet (doc/datasheet.rst) tabulates the
+-7 dBm), then the model curve and the RF-off bench, at commit 39d536a. Every
+run settled, so no table lists a failure. The only later change to xschem/,
+spice/ or layout/ (8f882a6) rewrote a text note of xschem/rectifier_core.sch
+and no device, so the tables describe the design as it is. The clean-clone
+CI run of f23a719 reads the same figures where the two overlap (stress
+2.4423 V at ss_cold, 5 dBm, 1.5 V, 1.9455 V at ss_cold, 0 dBm, 1.2 V, PCE
+53.38% at tt, 0 dBm, 1.2 V, extracted core). The datasheet (doc/datasheet.rst) tabulates the
 results, and doc/model.rst gives the model's error at every point.
 
 Drain under weak RF
@@ -1294,7 +1299,9 @@ study/routes/zero/route.py runs each point at ss_cold and ff_hot and writes
 build/routes/zero/NAME/table.rst. A run whose cell current drifts by more
 than 0.5% between its last two windows has no settled figures, and the
 table then gives the figures of its last window (study/routes/zero/window.inc),
-with the bench's note. Stress is the largest pair over the whole run from RF
+with the bench's note. Such figures are not settled and only show a trend.
+The verdicts below rest on settled runs, except where the text says so.
+Stress is the largest pair over the whole run from RF
 turn-on, the net charge and PCE are the last window's, and the shunt is the
 conductance over the last 100 cycles.
 
@@ -1351,7 +1358,8 @@ the 5 dBm rows hold (1.958 V over the run at ss_cold into 1.5 V, with
 0.97 uA of charge), but the limiter acts at 0 dBm into a 1.2 V cell, whose
 pair reads 1.946 V unlimited at ss_cold. A shunt of 0.86 mS there takes
 about a third of the available power (by hand), and the last window reads
-29.6% PCE there against the 40% row. At 1.95 V the limiter
+29.6% PCE there against the 40% row. That run did not settle, but its drift
+of 1.4% moves the PCE by about 0.4 points. At 1.95 V the limiter
 stays idle at 0 dBm into 1.2 V (50.2%), and the pair at 5 dBm rises to the
 set point plus the shunt over the gain, 2.003 to 2.013 V into 1.5 V. A 3 dB
 step overshoots the settled pair by 40 to 180 mV at both set points, to
@@ -1419,9 +1427,11 @@ gain=0.1``:
    "ff_hot, step -3 to 0 dBm, 1.5 V", "1.957", "4.08", "0.6", "none", "none", "1.916", "2.49", "DUT dut not settled: the cell current drifts 1.24216 % between the last two windows"
 
 Every static pair stays at or below 1.98 V, the worst at 1.980 V (ss_cold,
-5 dBm into 1.2 V) with no margin, and the PCE at 0 dBm into 1.2 V holds.
-The cell no longer charges at ss_cold, 0 dBm into 1.5 V (-0.04 uA in the
-last window), and the 3 dB steps still reach 2.033 to 2.079 V at 5 dBm.
+5 dBm into 1.2 V) with no margin, and the PCE at 0 dBm into 1.2 V holds. The
+3 dB steps to 5 dBm, both settled runs, still reach 2.033 and 2.079 V. The
+charge at ss_cold, 0 dBm into 1.5 V is about zero: its run did not settle,
+and its last window reads -0.04 uA while the drift test's bound there is
+about 0.3 uA, so the sign is not known.
 
 Route 0 with real devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1495,8 +1505,8 @@ circuit alone would not mend: the set point at a 1.2 V cell must lie in a
 window narrower than the loop's step overshoot, and no on-chip threshold
 holds that window. Gating the limiter by input power fails on the ramp of a
 1.5 V cell, and a set point that follows the cell leaves no margin at 5 dBm
-into 1.2 V, stops the charge at ss_cold, 0 dBm into 1.5 V and still fails
-the step.
+into 1.2 V, leaves about zero charge at ss_cold, 0 dBm into 1.5 V and still
+fails the step.
 
 The study took about 240 minutes of core time on route 0 (nine sets of 14
 runs, of which two were repeated when the window figures were added, and

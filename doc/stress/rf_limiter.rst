@@ -68,6 +68,6 @@ Two variants of the same control were read as well (doc/studies.rst). Gated
 by input power at 2.5 dBm, the limiter leaves a 1.5 V cell at 2.2 to 2.3 V
 on the ramp before it engages. With a set point that follows the cell
 (1.95 V at 1.2 V, 1.88 V at 1.5 V) every static pair holds, the worst at
-1.980 V at ss_cold, 5 dBm into 1.2 V, but the cell stops charging at
-ss_cold, 0 dBm into 1.5 V (-0.04 uA) and the 3 dB steps reach 2.033 to
-2.079 V.
+1.980 V at ss_cold, 5 dBm into 1.2 V, but the 3 dB steps reach 2.033 and
+2.079 V, and the charge at ss_cold, 0 dBm into 1.5 V is about zero (an
+unsettled run, -0.04 uA in its last window).

@@ -4,7 +4,8 @@
 .temp 0
 
 * One 20 x 8 um thick-oxide nfet, source, drain and body tied
-xcap body gate body body sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 nf=1 ad=0 as=0 pd=0 ps=0
+* The diffusion junctions are shorted by the tie, so their areas move nothing.
+xcap body gate body body sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vgate gate 0 dc 0 ac 1
 vbody body 0 0
 
