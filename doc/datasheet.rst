@@ -67,8 +67,10 @@ than 1.98 V across the rectifier devices.
      - from rf to grf, sets the gate gain and keeps the gate branch below
        resonance
    * - Pads
-     - analog, no ESD diode, about 0.2 pF each
-     - rf and grf, and the benches load each with 0.2 pF
+     - analog, no ESD diode, 0.2 pF each
+     - rf and grf. This is the load that L1 and L2 are tuned to. A larger
+       pad capacitance detunes the match quickly, so another pad needs L1
+       and L2 retuned
    * - Cell
      - 1.2 to 1.5 V rechargeable
      - across vbat and vss
@@ -611,7 +613,8 @@ Device stress
 -------------
 
 Largest voltage across each terminal pair of M1 and M2 over a whole pce run,
-RF turn-on included (``make sweep``, doc/stress_pairs.csv, extracted core).
+RF turn-on included, with each gate held at its operating point (``make
+sweep``, doc/stress_pairs.csv, extracted core).
 The 1.8 V devices are rated for 1.98 V.
 
 .. list-table:: 0 dBm
@@ -735,7 +738,13 @@ Safe input power
 
 Above these available input powers some terminal pair of M1 or M2 exceeds
 1.98 V (``make safe-power STOP_ABOVE=1 STUDY_JOBS=6``, extracted core,
-0.5 dB steps, 75 pce runs, doc/studies.rst):
+0.5 dB steps, 75 pce runs, doc/studies.rst). These ratings come from pce
+runs whose RF envelope rises over 100 cycles and whose gates are held at
+their operating points, which is their settled level. In a turn-on from RF
+off the gate means start off their taps and return to them only over the
+gate time constants (11,700 and 17,200 cycles at ss_cold with a 1.5 V cell,
+doc/design_failures.rst, Gate time constant), and the tt and ff_hot ratings
+with a 1.2 V cell then fail.
 
 .. list-table::
    :header-rows: 1

@@ -352,7 +352,7 @@ while it conducts, and s is tapn - tapp.
        yet, so the solver is not built.
      - model_agreement
 
-Two further findings came from checks of the extracted core rather than
+Three further findings came from checks of the extracted core rather than
 from the review.
 
 .. list-table::
@@ -386,6 +386,12 @@ from the review.
      - ``make loss-split``; charge_m8dbm on the extracted core; the
        res_xhigh_po attempt (design_failures.rst, Gate feed sections in
        res_xhigh_po)
+   * - RF turn-on, 1.2 V cell, tt at 3 dBm, ff_hot at 3.5 dBm. The gate
+       hold hides the gates' turn-on offset.
+     - serious
+     - Datasheet and README state the ratings as settled, with these two
+       failing at turn-on.
+     - datasheet, Safe input power
 
 Fourth round
 ------------

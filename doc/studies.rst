@@ -142,7 +142,9 @@ rates a safe input power instead. The safe input power of a corner and cell
 voltage is the highest point of the grid -4 to 5 dBm, in 0.5 dB steps, that
 lies below the first point whose ``stress_v`` exceeds 1.98 V or has no
 figure. ``stress_v`` is the pce bench's largest voltage across any two
-terminals of M1 or M2 over the whole 1,000-cycle run, RF turn-on included.
+terminals of M1 or M2 over the whole 1,000-cycle run, RF turn-on included,
+with each gate held at its operating point, so it reads the settled gate
+levels and not a turn-on from RF off.
 Where the lowest grid point already exceeds 1.98 V, the script extends that
 sweep down to -10 dBm, the bottom of the specified input range, and rates it
 on the longer grid. A point without a figure counts as unsafe, because its

@@ -95,7 +95,12 @@ datasheet), which only a drive that changes with the RF can cut.
 
 Above these input powers some terminal pair of M1 or M2 exceeds 1.98 V
 (`make safe-power STOP_ABOVE=1`, extracted core, present design, 0.5 dB
-steps, doc/studies.rst):
+steps, doc/studies.rst). These ratings come from pce runs whose RF envelope
+rises over 100 cycles and whose gates are held at their operating points,
+which is their settled level. In a turn-on from RF off the gate means start
+off their taps and return to them only over the gate time constants (11,700
+and 17,200 cycles at ss_cold with a 1.5 V cell, doc/design_failures.rst, Gate
+time constant), and the tt and ff_hot ratings with a 1.2 V cell then fail.
 
 | Cell | tt | ss_cold | ff_hot | Worst |
 |---|---|---|---|---|
@@ -168,8 +173,9 @@ below 0 dBm were not run for this table. At 5 dBm the gate pairs pass the
 (doc/design_failures.rst, Device stress at 5 dBm).
 
 rf and grf swing below vss, so in the tag chip they need analog pads without
-a diode to vss. The top level loads each with 0.2 pF of estimated pad
-capacitance.
+a diode to vss. The top level loads each with 0.2 pF, the pad load that L1
+and L2 are tuned to. A larger pad capacitance detunes the match quickly, so
+another pad needs L1 and L2 retuned.
 
 ## Other commands
 
